@@ -1,0 +1,62 @@
+cmp_offset: comparator A trip point at trim code 8, delay and idle current
+
+* supplies, VRECT strapped to VHV
+VHVS vhvs 0 2.4
+RHV vhvs vhv 10
+CHV vhv 0 100p
+VDDA vdda 0 {vdd}
+
+* the reference that feeds both blocks in the IP
+XBIAS vdda 0 ib1 ib2 mf_bias
+
+* static pins, code 8 on both comparators
+VHI hi 0 {vdd}
+RTA3 hi ta3 1k
+RTB3 hi tb3 1k
+RRST hi rstn 1k
+RFE hi flipen 1k
+
+* DONE from the sequencer, one 25 ns unit after each set
+VDONE donep 0 PWL(0 0 107u 0 107.002u {vdd} 107.025u {vdd} 107.027u 0 117u 0 117.002u {vdd} 117.025u {vdd} 117.027u 0)
+RDONE donep done 1k
+
+* VA: slow ramp from +60 mV to -40 mV at 1 mV/us, back up, a 38 mV/us ramp, then idle at 0 V
+VAS vas 0 PWL(0 2.46 5u 2.46 105u 2.36 108u 2.36 110u 2.44 112u 2.44 114.105u 2.36 116u 2.36 118u 0 130u 0)
+RAS vas va 100
+VBS vbs 0 0
+RBS vbs vb 10k
+
+XCMP va vb vhv vdda 0 ib1 0 0 0 ta3 0 0 0 tb3 outa outb mf_cmp
+XRECT va vb vhv vhv vdda 0 ib2 outa outb done rstn flipen reqa reqb mf_rect
+
+* latch A armed and clear at the start
+.ic v(xrect.arma)=1.2 v(xrect.armab)=0 v(xrect.qa)=0 v(xrect.qab)=1.2 v(xrect.armb)=0 v(xrect.armbb)=1.2 v(xrect.qb)=0 v(xrect.qbb)=1.2
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(va) v(vhv) v(outa) i(vhvs) i(vdda)
+tran 5n 130u 0 10n
+
+* trip point on the turn-off edge of the slow ramp
+let vin = v(va) - v(vhv)
+meas tran t_trip when v(outa)=1.2 fall=1 from=4u
+meas tran vos_v find vin at=t_trip
+let vos_mv = vos_v * 1000
+print vos_mv
+
+* delay on the 38 mV/us ramp, from the crossing of that trip point
+meas tran t_cross when vin=vos_v fall=1 from=112u
+meas tran t_out when v(outa)=1.2 fall=1 from=112u
+let t_delay_ns = (t_out - t_cross) * 1e9
+print t_delay_ns
+
+* idle currents with both terminals low
+meas tran i_vhv avg i(vhvs) from=122u to=130u
+meas tran i_vdda avg i(vdda) from=122u to=130u
+let i_vhv_ua = -i_vhv * 1e6
+let i_vdda_ua = -i_vdda * 1e6
+print i_vhv_ua
+print i_vdda_ua
+.endc
+.end

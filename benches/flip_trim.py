@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Trims both comparators at 27 C and 1.2 V, then times the four flip starts at the corner."""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CP = 80e-12
+RLOAD = 125e3
+CLOAD = 680e-12
+ETA0 = 0.66
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
+# comparator input slope at the 110 kHz crossing, so the trim also takes up the comparator delay
+TRIM_SLOPE = 38e3
+TRIM_SPAN = 30e-3
+LINE_LOAD = 60e-15
+EDGES = (("a", 110e3), ("b", 110e3), ("a", 80e3), ("b", 80e3))
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# measurements
+
+def crossing(times, values, level, rising, after=0.0):
+    """Time of the first crossing of level in the given direction after `after`, or None."""
+    if len(times) != len(values) or len(times) < 2:
+        raise RunError("waveform is empty or its columns differ in length")
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1] - level[index - 1], values[index] - level[index]
+        if (rising and before < 0 <= now) or (not rising and before > 0 >= now):
+            fraction = before / (before - now) if before != now else 0.0
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    return None
+
+
+def trim_search(measure, codes=16):
+    """Finds for each side the code whose trip offset is nearest zero.
+
+    measure takes {side: code} and returns {side: offset}; the offset must be monotonic in the code,
+    in either direction. Returns ({side: code}, {side: offset at that code}).
+    """
+    sides = ("a", "b")
+    low = {side: 0 for side in sides}
+    high = {side: codes - 1 for side in sides}
+    seen = {side: {} for side in sides}
+
+    def evaluate(points):
+        result = measure(points)
+        for side in sides:
+            value = result.get(side)
+            if value is None or not math.isfinite(value):
+                raise RunError(f"no trip point for comparator {side.upper()} at code {points[side]}")
+            seen[side][points[side]] = value
+
+    evaluate(dict(low))
+    evaluate(dict(high))
+    active = [side for side in sides
+              if (seen[side][low[side]] < 0) != (seen[side][high[side]] < 0)]
+    while any(high[side] - low[side] > 1 for side in active):
+        middle = {side: (low[side] + high[side]) // 2 for side in sides}
+        for side in sides:
+            if side not in active or high[side] - low[side] <= 1:
+                middle[side] = low[side]
+        evaluate(middle)
+        for side in active:
+            if high[side] - low[side] <= 1:
+                continue
+            if (seen[side][middle[side]] < 0) == (seen[side][low[side]] < 0):
+                low[side] = middle[side]
+            else:
+                high[side] = middle[side]
+    best = {side: min(seen[side], key=lambda code: abs(seen[side][code])) for side in sides}
+    return best, {side: seen[side][best[side]] for side in sides}
+
+
+def read_wrdata(path, columns):
+    """Reads an ngspice wrdata file of `columns` vectors into lists (time, then each vector)."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2 * columns:
+            raise RunError(f"{path}: expected {2 * columns} columns, found {len(words)}")
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError as error:
+            raise RunError(f"{path}: {error}") from error
+        rows.append([numbers[0]] + numbers[1::2])
+    if len(rows) < 2:
+        raise RunError(f"{path} holds no waveform")
+    return [list(column) for column in zip(*rows)]
+
+
+# decks
+
+def corner_header(header_text, temp=None, vdd=None):
+    lines = []
+    for line in header_text.splitlines():
+        if temp is not None and line.lower().startswith(".temp"):
+            line = f".temp {temp}"
+        if vdd is not None and re.match(r"\.param\s+vdd\s*=", line, re.I):
+            line = f".param vdd={vdd}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def dut(codes):
+    """The flip-start circuit; every deck uses these lines in this order so mismatch draws agree."""
+    lines = ["Xbias vdda 0 ibias_cmp ibias_rect mf_bias",
+             "Xcmp va vb vhv vdda 0 ibias_cmp trima0 trima1 trima2 trima3 trimb0 trimb1 trimb2 trimb3"
+             " outa outb mf_cmp",
+             "Xrect va vb vrect vhv vdda 0 ibias_rect outa outb done rstn flip_en reqa reqb mf_rect",
+             "Xseq clk rstn speed flip_en reqa reqb done " + " ".join(f"ctrl{k}" for k in range(11))
+             + " vddd 0 mf_seq",
+             "Xdrv ctrl10 vdda vhv 0 line10 line10b mf_lsdrv",
+             f"Cline line10 0 {LINE_LOAD}",
+             f"Clineb line10b 0 {LINE_LOAD}",
+             "Vhv_strap vrect vhv 0",
+             "Vdda vdda 0 {vdd}",
+             "Vddd vddd 0 {vdd}",
+             "Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 11.5n 25n)",
+             "Rclk clk_src clk 50",
+             "Rflip_en vdda flip_en 10k"]
+    for side in ("a", "b"):
+        for bit in range(4):
+            level = "{vdd}" if codes[side] >> bit & 1 else "0"
+            lines.append(f"Vtrim{side}{bit} trim{side}{bit}_src 0 {level}")
+            lines.append(f"Rtrim{side}{bit} trim{side}{bit}_src trim{side}{bit} 10k")
+    return "\n".join(lines)
+
+
+def trim_deck(header, cosim, netlist, codes, vrect):
+    # both inputs fall through VRECT at the crossing slope, latches held in reset
+    span_time = 2 * TRIM_SPAN / TRIM_SLOPE
+    start, stop = 2e-6, 2e-6 + span_time
+    ramp = f"pwl(0 {vrect + TRIM_SPAN} {start} {vrect + TRIM_SPAN} {stop} {vrect - TRIM_SPAN})"
+    return f"""flip_trim: trim ramp
+{header}
+.include {netlist}
+{cosim}
+{dut(codes)}
+Vrect vrect 0 {vrect}
+Va va 0 {ramp}
+Vb vb 0 {ramp}
+Vrstn rstn 0 0
+Vspeed speed 0 {{vdd}}
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
+tran 2n {stop + 0.5e-6} 0 5n
+wrdata trim.txt v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
+.endc
+.end
+"""
+
+
+def edge_deck(header, cosim, netlist, codes, side, freq):
+    # the edge's own pass device conducts from the start and its current crosses zero a quarter period later
+    vrect = 4 * freq * CP * RLOAD / (1 + 2 * freq * CP * RLOAD * (1 - ETA0))
+    peak = 2 * math.pi * freq * CP
+    high, low = ("va", "vb") if side == "a" else ("vb", "va")
+    speed = "{vdd}" if freq > 95e3 else "0"
+    stop = 0.25 / freq + 1.5e-6
+    return f"""flip_trim: {side.upper()} edge at {freq / 1e3:g} kHz
+{header}
+.include {netlist}
+{cosim}
+{dut(codes)}
+Ipiezo {low} {high} sin(0 {peak} {freq} 0 0 90)
+Cpiezo va vb {CP}
+Rload vrect 0 {RLOAD}
+Cload vrect 0 {CLOAD}
+Vrstn rstn_src 0 pwl(0 0 200n 0 201n {{vdd}})
+Rrstn rstn_src rstn 10k
+Vspeed speed_src 0 {speed}
+Rspeed speed_src speed 10k
+.ic v(vrect)={vrect} v({high})={vrect} v({low})=0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(line10) v(vhv) v(reqa) v(reqb)
+tran 2n {stop} 0 5n
+wrdata edge.txt v(line10) v(vhv) v(reqa) v(reqb)
+.endc
+.end
+"""
+
+
+def run_ngspice(deck, folder, name):
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
+        raise RunError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
+
+
+def main():
+    try:
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"flip_trim: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    vvp = ROOT / "build/seq/mf_seq.vvp"
+    if not vvp.is_file():
+        print(f"flip_trim: {vvp} is not built", file=sys.stderr)
+        return 1
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {osdi}/{name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    # d_cosim lowers the case of its path, so the compiled sequencer is reached through a lower-case copy
+    scratch = Path(tempfile.mkdtemp(prefix="flip_trim_", dir="/tmp"))
+    shutil.copy(vvp, scratch / "mf_seq.vvp")
+    cosim = (f'.model mf_seq_rtl d_cosim simulation="ivlng" sim_args=["{scratch}/mf_seq.vvp"] delay=100p')
+    trim_header = corner_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    vrect_trim = 4 * 110e3 * CP * RLOAD / (1 + 2 * 110e3 * CP * RLOAD * (1 - ETA0))
+    count = [0]
+
+    def measure(codes):
+        count[0] += 1
+        name = f"trim{count[0]}"
+        run_ngspice(trim_deck(trim_header, cosim, netlist, codes, vrect_trim), folder, name)
+        time, va, vb, vrect, outa, outb, vhv = read_wrdata(folder / "trim.txt", 6)
+        half = [value / 2 for value in vhv]
+        offsets = {}
+        for side, vin, out in (("a", va, outa), ("b", vb, outb)):
+            moment = crossing(time, out, half, rising=False, after=1e-6)
+            if moment is None:
+                offsets[side] = None
+                continue
+            index = min(range(len(time)), key=lambda i: abs(time[i] - moment))
+            offsets[side] = (vin[index] - vrect[index]) * 1e3
+        return offsets
+
+    try:
+        codes, offsets = trim_search(measure)
+        print(f"code_a = {codes['a']}")
+        print(f"code_b = {codes['b']}")
+        print(f"residual_a_mv = {offsets['a']:.3f}")
+        print(f"residual_b_mv = {offsets['b']:.3f}")
+        lags = {}
+        for side, freq in EDGES:
+            name = f"edge_{side}_{int(freq / 1e3)}k"
+            run_ngspice(edge_deck(header_text, cosim, netlist, codes, side, freq), folder, name)
+            time, line, vhv, reqa, reqb = read_wrdata(folder / "edge.txt", 4)
+            half = [value / 2 for value in vhv]
+            start = crossing(time, line, half, rising=True, after=0.1 / freq)
+            own, other = (reqa, reqb) if side == "a" else (reqb, reqa)
+            own_request = crossing(time, own, [0.6] * len(time), rising=True, after=0.1 / freq)
+            other_request = crossing(time, other, [0.6] * len(time), rising=True, after=0.1 / freq)
+            if start is None or own_request is None:
+                raise RunError(f"edge {side.upper()} at {freq / 1e3:g} kHz: no flip started")
+            if other_request is not None and other_request < start:
+                raise RunError(f"edge {side.upper()} at {freq / 1e3:g} kHz: the other latch set first")
+            lags[name] = (start - 0.25 / freq) * 1e9
+        for name, lag in lags.items():
+            print(f"lag_{name[5:]}_ns = {lag:.1f}")
+        for lag in lags.values():
+            print(f"lag_ns = {lag:.1f}")
+    except RunError as error:
+        print(f"flip_trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+seq_power: synthesized sequencer on the kit's transistor-level cells, two flips per 110 kHz period
+
+.include $ROOT/build/seq/mf_seq_gates.spice
+.include $ROOT/flow/mf_seq_cosim.spice
+
+* The two requests land at different phases of the clock period.
+.param tper={1/110k}
+.param tflip_a=500.007n
+.param tflip_b={tflip_a + tper/2 + 13n}
+.param tstart=300n
+.csparam tper={tper}
+.csparam tflip_a={tflip_a}
+.csparam tflip_b={tflip_b}
+.csparam tstart={tstart}
+
+* Supplies: the sequencer and its clock buffer are metered alone
+VDDQ vddq 0 {vdd}
+VBENCH vbench 0 {vdd}
+VCOSIM vcosim 0 {vdd}
+
+* 40 MHz clock: a sine from 200 ohm, squared by the clock input buffer
+VCLK clk_src 0 sin({vdd/2} {vdd/2} 40meg 0 0 0)
+RCLK clk_src clk_in 200
+XCLKBUF clk clk_in vddq 0 sg13g2_buf_1
+
+* Static inputs and power-on reset
+VRST rst_src 0 pwl(0 0 100n 0 101n {vdd})
+RRST rst_src rstn 1k
+RSPEED vbench speed 1k
+RFLIPEN vbench flip_en 1k
+
+* Rectifier latches, set at the crossing and cleared by done
+VSETA seta_src 0 pulse(0 {vdd} {tflip_a} 1n 1n 20n {tper})
+VSETB setb_src 0 pulse(0 {vdd} {tflip_b} 1n 1n 20n {tper})
+RSETA seta_src seta 1k
+RSETB setb_src setb 1k
+XCLR clear done vbench 0 sg13g2_inv_1
+XLATCHA reqa seta vbench clear vbench 0 sg13g2_dfrbpq_1
+XLATCHB reqb setb vbench clear vbench 0 sg13g2_dfrbpq_1
+
+* Sequencer
+XSEQ clk rstn speed flip_en reqa reqb done g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 vddq 0 mf_seq_gates
+
+* Level-shifter inputs
+CL0 g0 0 5f
+CL1 g1 0 5f
+CL2 g2 0 5f
+CL3 g3 0 5f
+CL4 g4 0 5f
+CL5 g5 0 5f
+CL6 g6 0 5f
+CL7 g7 0 5f
+CL8 g8 0 5f
+CL9 g9 0 5f
+CL10 g10 0 5f
+CLDONE done 0 5f
+
+* RTL in d_cosim beside it, on its own supply, as a check of the cell that the whole circuit uses
+XRTL clk_in rstn speed flip_en reqa reqb r_done r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcosim 0 mf_seq
+CR0 r0 0 5f
+CR1 r1 0 5f
+CR2 r2 0 5f
+CR3 r3 0 5f
+CR4 r4 0 5f
+CR5 r5 0 5f
+CR6 r6 0 5f
+CR7 r7 0 5f
+CR8 r8 0 5f
+CR9 r9 0 5f
+CR10 r10 0 5f
+CRDONE r_done 0 5f
+
+.save i(vddq) v(vddq) v(done) v(r_done) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10)
++ v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10)
+
+.options method=gear rshunt=1e12
+.tran 2n {tstart + tper + 10n}
+
+.control
+* XSPICE cuts trtol to 1 for the whole circuit, which quadruples the steps of the clock buffer
+set xtrtol=7
+run
+
+* Power over one period, and between the flips
+let power = -v(vddq) * i(vddq)
+let t_end = tstart + tper
+let t_idle_from = tflip_a + 1.5u
+let t_idle_to = tflip_b - 0.2u
+meas tran p_period avg power from=$&tstart to=$&t_end
+meas tran p_idle avg power from=$&t_idle_from to=$&t_idle_to
+meas tran t_done_a when v(done)=0.6 rise=1
+meas tran t_done_b when v(done)=0.6 rise=2
+
+* Gates against RTL: time in which either side holds the other level
+let dev0 = abs(v(g0) - v(r0))
+let dev1 = abs(v(g1) - v(r1))
+let dev2 = abs(v(g2) - v(r2))
+let dev3 = abs(v(g3) - v(r3))
+let dev4 = abs(v(g4) - v(r4))
+let dev5 = abs(v(g5) - v(r5))
+let dev6 = abs(v(g6) - v(r6))
+let dev7 = abs(v(g7) - v(r7))
+let dev8 = abs(v(g8) - v(r8))
+let dev9 = abs(v(g9) - v(r9))
+let dev10 = abs(v(g10) - v(r10))
+let devdone = abs(v(done) - v(r_done))
+meas tran q0 integ dev0 from=$&tstart to=$&t_end
+meas tran q1 integ dev1 from=$&tstart to=$&t_end
+meas tran q2 integ dev2 from=$&tstart to=$&t_end
+meas tran q3 integ dev3 from=$&tstart to=$&t_end
+meas tran q4 integ dev4 from=$&tstart to=$&t_end
+meas tran q5 integ dev5 from=$&tstart to=$&t_end
+meas tran q6 integ dev6 from=$&tstart to=$&t_end
+meas tran q7 integ dev7 from=$&tstart to=$&t_end
+meas tran q8 integ dev8 from=$&tstart to=$&t_end
+meas tran q9 integ dev9 from=$&tstart to=$&t_end
+meas tran q10 integ dev10 from=$&tstart to=$&t_end
+meas tran qdone integ devdone from=$&tstart to=$&t_end
+
+let p_uw = p_period * 1e6
+let p_idle_uw = p_idle * 1e6
+let e_flip_pj = (p_period - p_idle) * tper / 2 * 1e12
+let flip_ns = (t_done_a - tflip_a) * 1e9
+compose deviations values q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 qdone
+let rtl_mismatch_ns = vecmax(deviations) / v(vddq)[0] * 1e9
+print p_uw p_idle_uw e_flip_pj flip_ns rtl_mismatch_ns
+.endc
+
+.end

@@ -1,0 +1,5 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix.
+

@@ -1,0 +1,84 @@
+import sys
+
+import pytest
+
+from spice import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+from flip_trim import RunError, corner_header, crossing, read_wrdata, trim_search  # noqa: E402
+
+
+def ramp(start, stop, count=101):
+    return [start + (stop - start) * k / (count - 1) for k in range(count)]
+
+
+def test_crossing_rising_and_falling():
+    times = ramp(0, 1e-6)
+    up = ramp(0, 2.0)
+    flat = [1.0] * len(times)
+    assert crossing(times, up, flat, rising=True) == pytest.approx(0.5e-6, rel=1e-6)
+    assert crossing(times, up, flat, rising=False) is None
+    down = ramp(2.0, 0)
+    assert crossing(times, down, [0.5] * len(times), rising=False) == pytest.approx(0.75e-6, rel=1e-6)
+
+
+def test_crossing_honours_start_time():
+    times = ramp(0, 4e-6, 401)
+    pulse = [1.0 if 1e-6 <= t < 2e-6 or 3e-6 <= t else 0.0 for t in times]
+    half = [0.5] * len(times)
+    assert crossing(times, pulse, half, rising=True) == pytest.approx(1e-6, abs=1e-8)
+    assert crossing(times, pulse, half, rising=True, after=2.5e-6) == pytest.approx(3e-6, abs=1e-8)
+
+
+def test_crossing_of_empty_wave_fails():
+    with pytest.raises(RunError):
+        crossing([], [], [], rising=True)
+
+
+def linear_offsets(offset_a, offset_b, slope_a, slope_b, calls):
+    def measure(codes):
+        calls.append(dict(codes))
+        return {"a": offset_a + slope_a * (codes["a"] - 8), "b": offset_b + slope_b * (codes["b"] - 8)}
+    return measure
+
+
+@pytest.mark.parametrize("slope_a, slope_b", [(2.5, -2.5), (-2.5, 2.5)])
+def test_search_finds_the_nulling_code_in_either_direction(slope_a, slope_b):
+    calls = []
+    codes, residual = trim_search(linear_offsets(-7.4, 5.1, slope_a, slope_b, calls))
+    assert codes["a"] == 8 + round(7.4 / slope_a)
+    assert codes["b"] == 8 + round(-5.1 / slope_b)
+    assert abs(residual["a"]) <= 1.25 and abs(residual["b"]) <= 1.25
+    assert len(calls) <= 6
+
+
+def test_search_out_of_range_stops_at_the_nearer_end():
+    codes, residual = trim_search(linear_offsets(30.0, -30.0, 2.5, 2.5, []))
+    assert codes == {"a": 0, "b": 15}
+    assert residual["a"] == pytest.approx(10.0) and residual["b"] == pytest.approx(-12.5)
+
+
+def test_search_without_trip_fails():
+    def measure(codes):
+        return {"a": 1.0, "b": None}
+    with pytest.raises(RunError):
+        trim_search(measure)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0 1 0 2\n 1e-9 3 1e-9 4\n")
+    assert read_wrdata(path, 2) == [[0.0, 1e-9], [1.0, 3.0], [2.0, 4.0]]
+    path.write_text(" 0 1 0\n 1e-9 3 1e-9 4\n")
+    with pytest.raises(RunError):
+        read_wrdata(path, 2)
+    path.write_text(" 0 1 0 x\n 1e-9 3 1e-9 4\n")
+    with pytest.raises(RunError):
+        read_wrdata(path, 2)
+
+
+def test_trim_header_keeps_process_and_seed():
+    header = "* ss\n.lib models mos_ss_mismatch\n.option seed=7\n.temp 0\n.param vdd=1.08\n"
+    trimmed = corner_header(header, temp=27, vdd=1.2)
+    assert "mos_ss_mismatch" in trimmed and "seed=7" in trimmed
+    assert ".temp 27" in trimmed and ".param vdd=1.2" in trimmed and "1.08" not in trimmed
