@@ -1,7 +1,7 @@
 * whole-circuit testbench body, shared by fcr_110k and fcr_80k
 
 * operating point from charge balance at the expected flip efficiency eta0
-.param cp=80p rload=125k cload=680p voc=1 eta0=0.66
+.param cp=80p rload=125k cload=680p voc=1 eta0=0.68
 .param ipk={2*3.14159265*freq*cp*voc}
 .param vr0={4*freq*cp*rload*voc/(1+2*freq*cp*rload*(1-eta0))}
 .csparam freq={freq}
@@ -51,7 +51,7 @@ Xdut va vb vrect vhv vdda vddd 0 clk rstn speed flip_en
 .include benches/fcr_start.inc
 
 * rshunt gives the floating flying-capacitor plates and bootstrap nodes a DC path (2.5 pA at most)
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear rshunt=1e12
 
 .control
 set num_threads=1

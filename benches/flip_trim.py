@@ -19,7 +19,7 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.2
 # comparator input slope at the 110 kHz crossing, so the trim also takes up the comparator delay
 TRIM_SLOPE = 38e3
-TRIM_SPAN = 30e-3
+TRIM_SPAN = 70e-3
 LINE_LOAD = 60e-15
 EDGES = (("a", 110e3), ("b", 110e3), ("a", 80e3), ("b", 80e3))
 
@@ -116,23 +116,30 @@ def corner_header(header_text, temp=None, vdd=None):
     return "\n".join(lines)
 
 
-def dut(codes):
-    """The flip-start circuit; every deck uses these lines in this order so mismatch draws agree."""
+def dut(codes, sequencer=True):
+    """The flip-start circuit.
+
+    The analog blocks come first and always in this order, so that their mismatch draws are the same
+    in every deck of a sample. The trim decks leave out the sequencer and the driver, which come last.
+    """
     lines = ["Xbias vdda 0 ibias_cmp ibias_rect mf_bias",
              "Xcmp va vb vhv vdda 0 ibias_cmp trima0 trima1 trima2 trima3 trimb0 trimb1 trimb2 trimb3"
              " outa outb mf_cmp",
-             "Xrect va vb vrect vhv vdda 0 ibias_rect outa outb done rstn flip_en reqa reqb mf_rect",
-             "Xseq clk rstn speed flip_en reqa reqb done " + " ".join(f"ctrl{k}" for k in range(11))
-             + " vddd 0 mf_seq",
-             "Xdrv ctrl10 vdda vhv 0 line10 line10b mf_lsdrv",
-             f"Cline line10 0 {LINE_LOAD}",
-             f"Clineb line10b 0 {LINE_LOAD}",
-             "Vhv_strap vrect vhv 0",
-             "Vdda vdda 0 {vdd}",
-             "Vddd vddd 0 {vdd}",
-             "Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 11.5n 25n)",
-             "Rclk clk_src clk 50",
-             "Rflip_en vdda flip_en 10k"]
+             "Xrect va vb vrect vhv vdda 0 ibias_rect outa outb done rstn flip_en reqa reqb mf_rect"]
+    if sequencer:
+        lines += ["Xseq clk rstn speed flip_en reqa reqb done " + " ".join(f"ctrl{k}" for k in range(11))
+                  + " vddd 0 mf_seq",
+                  "Xdrv ctrl10 vdda vhv 0 line10 line10b mf_lsdrv",
+                  f"Cline line10 0 {LINE_LOAD}",
+                  f"Clineb line10b 0 {LINE_LOAD}",
+                  "Vddd vddd 0 {vdd}",
+                  "Vclk clk_src 0 sin({vdd/2} {vdd/2} 40meg 0 0 0)",
+                  "Rclk clk_src clk 50"]
+    else:
+        lines += ["Rdone done 0 10k"]
+    lines += ["Vhv_strap vrect vhv 0",
+              "Vdda vdda 0 {vdd}",
+              "Rflip_en vdda flip_en 10k"]
     for side in ("a", "b"):
         for bit in range(4):
             level = "{vdd}" if codes[side] >> bit & 1 else "0"
@@ -141,22 +148,20 @@ def dut(codes):
     return "\n".join(lines)
 
 
-def trim_deck(header, cosim, netlist, codes, vrect):
+def trim_deck(header, netlist, codes, vrect):
     # both inputs fall through VRECT at the crossing slope, latches held in reset
     span_time = 2 * TRIM_SPAN / TRIM_SLOPE
-    start, stop = 2e-6, 2e-6 + span_time
+    start, stop = 0.5e-6, 0.5e-6 + span_time
     ramp = f"pwl(0 {vrect + TRIM_SPAN} {start} {vrect + TRIM_SPAN} {stop} {vrect - TRIM_SPAN})"
     return f"""flip_trim: trim ramp
 {header}
 .include {netlist}
-{cosim}
-{dut(codes)}
+{dut(codes, sequencer=False)}
 Vrect vrect 0 {vrect}
 Va va 0 {ramp}
 Vb vb 0 {ramp}
 Vrstn rstn 0 0
-Vspeed speed 0 {{vdd}}
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 save v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
@@ -188,9 +193,10 @@ Rrstn rstn_src rstn 10k
 Vspeed speed_src 0 {speed}
 Rspeed speed_src speed 10k
 .ic v(vrect)={vrect} v({high})={vrect} v({low})=0
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
+set xtrtol=7
 save v(line10) v(vhv) v(reqa) v(reqb)
 tran 2n {stop} 0 5n
 wrdata edge.txt v(line10) v(vhv) v(reqa) v(reqb)
@@ -234,12 +240,12 @@ def main():
     def measure(codes):
         count[0] += 1
         name = f"trim{count[0]}"
-        run_ngspice(trim_deck(trim_header, cosim, netlist, codes, vrect_trim), folder, name)
+        run_ngspice(trim_deck(trim_header, netlist, codes, vrect_trim), folder, name)
         time, va, vb, vrect, outa, outb, vhv = read_wrdata(folder / "trim.txt", 6)
         half = [value / 2 for value in vhv]
         offsets = {}
         for side, vin, out in (("a", va, outa), ("b", vb, outb)):
-            moment = crossing(time, out, half, rising=False, after=1e-6)
+            moment = crossing(time, out, half, rising=False, after=0.4e-6)
             if moment is None:
                 offsets[side] = None
                 continue

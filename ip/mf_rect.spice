@@ -95,6 +95,24 @@ CWGB GPB VSS 5f
 CWRA REQA VSS 10f
 CWRB REQB VSS 10f
 CWRN RUN VSS 5f
+CWA A VSS 2f
+CWB B VSS 2f
+CWAD AD VSS 2f
+CWBD BD VSS 2f
+CWSAA SETARMA VSS 2f
+CWSAB SETARMB VSS 2f
+CWARA ARMA VSS 2f
+CWARAB ARMAB VSS 2f
+CWARB ARMB VSS 2f
+CWARBB ARMBB VSS 2f
+CWSA SETA VSS 2f
+CWSB SETB VSS 2f
+CWQA QA VSS 2f
+CWQAB QAB VSS 2f
+CWQB QB VSS 2f
+CWQBB QBB VSS 2f
+CWEN ENN VSS 2f
+CWCL CLR VSS 2f
 .ends mf_rect
 
 .subckt mf_rect_inv Y A VDD VSS
