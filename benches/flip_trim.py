@@ -192,7 +192,7 @@ Vrstn rstn_src 0 pwl(0 0 200n 0 201n {{vdd}})
 Rrstn rstn_src rstn 10k
 Vspeed speed_src 0 {speed}
 Rspeed speed_src speed 10k
-.ic v(vrect)={vrect} v({high})={vrect} v({low})=0
+.ic v(vrect)={vrect} v({high})={vrect + 0.05} v({low})=0
 .options method=gear rshunt=1e12
 .control
 set num_threads=1
