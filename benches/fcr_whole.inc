@@ -51,13 +51,13 @@ Xdut va vb vrect vhv vdda vddd 0 clk rstn speed flip_en
 .include benches/fcr_start.inc
 
 * rshunt gives the floating flying-capacitor plates and bootstrap nodes a DC path (2.5 pA at most)
-.options method=gear rshunt=1e12
+.options rshunt=1e12 klu
 
 .control
 set num_threads=1
 * XSPICE cuts trtol to 1 for the whole circuit, which quadruples the steps of the clock buffer
 set xtrtol=7
-save v(vrect) v(va) v(vb) i(vdda) i(vhv_meter) v(xdut.done) v(xdut.reqa) v(xdut.reqb)
+save v(vrect) v(va) v(vb) v(vdda) i(vdda) i(vhv_meter) v(xdut.done) v(xdut.reqa) v(xdut.reqb)
 let period = 1/freq
 let t_stop = cycles*period
 tran 2n $&t_stop 0 10n

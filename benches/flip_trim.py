@@ -161,7 +161,7 @@ Vrect vrect 0 {vrect}
 Va va 0 {ramp}
 Vb vb 0 {ramp}
 Vrstn rstn 0 0
-.options method=gear rshunt=1e12
+.options rshunt=1e12 klu
 .control
 set num_threads=1
 save v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
@@ -193,7 +193,7 @@ Rrstn rstn_src rstn 10k
 Vspeed speed_src 0 {speed}
 Rspeed speed_src speed 10k
 .ic v(vrect)={vrect} v({high})={vrect + 0.05} v({low})=0
-.options method=gear rshunt=1e12
+.options rshunt=1e12 klu
 .control
 set num_threads=1
 set xtrtol=7

@@ -11,6 +11,11 @@ XMWA2 NWA VA VRECT NWA sg13_hv_pmos w=0.5u l=0.5u ng=1 $ well charge only
 XMWB1 NWB VRECT VB NWB sg13_hv_pmos w=0.5u l=0.5u ng=1 $ well charge only
 XMWB2 NWB VB VRECT NWB sg13_hv_pmos w=0.5u l=0.5u ng=1 $ well charge only
 
+* Tie each well to VRECT while its pass device is on, because both selectors
+* are off within a threshold of VRECT and the well would float.
+XMWA3 NWA GPA VRECT NWA sg13_hv_pmos w=0.5u l=0.5u ng=1 $ well charge only
+XMWB3 NWB GPB VRECT NWB sg13_hv_pmos w=0.5u l=0.5u ng=1 $ well charge only
+
 * cross-coupled pull-downs
 XMNA VA VB VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ about 600 Ohm, return path
 XMNB VB VA VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ about 600 Ohm, return path
@@ -23,10 +28,11 @@ XMDBN BN OUTB VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum, gate on VHV
 XIA A AN VDDA VSS mf_rect_inv
 XIB B BN VDDA VSS mf_rect_inv
 
-* Arming takes the twice-inverted output, so A is already high when ARM sets
-* and the set gate cannot pulse on the turn-on edge.
-XIA2 AD A VDDA VSS mf_rect_inv
-XIB2 BD B VDDA VSS mf_rect_inv
+* Arming goes through a slow inverter, so a latch arms only after its output
+* has been high for about 10 ns. The set gate then cannot fire on the turn-on
+* edge, even when the simulator overshoots A while the comparator switches.
+XIA2 AD A VDDA VSS mf_rect_slow
+XIB2 BD B VDDA VSS mf_rect_slow
 
 * enable and clear
 XEN ENN RSTN FLIP_EN OVN VDDA VSS mf_rect_nand3
@@ -51,6 +57,20 @@ XSB SETB B ARMBB ENN VDDA VSS mf_rect_nor3
 XQB QB CLR QBB VDDA VSS mf_rect_nor2
 XQBB QBB SETB QB VDDA VSS mf_rect_nor2
 XRQB REQB QBB VDDA VSS mf_rect_inv
+
+* Every latch node carries 60 fF or more. With only the few fF of its gates, a
+* long simulator step across a comparator edge can leave a latch in the wrong
+* state and set it on the turn-on edge.
+XLSA SETA VDDA VSS mf_rect_load
+XLSB SETB VDDA VSS mf_rect_load
+XLARA ARMA VDDA VSS mf_rect_load
+XLARAB ARMAB VDDA VSS mf_rect_load
+XLARB ARMB VDDA VSS mf_rect_load
+XLARBB ARMBB VDDA VSS mf_rect_load
+XLQA QA VDDA VSS mf_rect_load
+XLQAB QAB VDDA VSS mf_rect_load
+XLQB QB VDDA VSS mf_rect_load
+XLQBB QBB VDDA VSS mf_rect_load
 
 * either latch holds both pass devices off
 XBL RUNL QA QB VDDA VSS mf_rect_nor2
@@ -95,30 +115,23 @@ CWGB GPB VSS 5f
 CWRA REQA VSS 10f
 CWRB REQB VSS 10f
 CWRN RUN VSS 5f
-CWA A VSS 2f
-CWB B VSS 2f
-CWAD AD VSS 2f
-CWBD BD VSS 2f
-CWSAA SETARMA VSS 2f
-CWSAB SETARMB VSS 2f
-CWARA ARMA VSS 2f
-CWARAB ARMAB VSS 2f
-CWARB ARMB VSS 2f
-CWARBB ARMBB VSS 2f
-CWSA SETA VSS 2f
-CWSB SETB VSS 2f
-CWQA QA VSS 2f
-CWQAB QAB VSS 2f
-CWQB QB VSS 2f
-CWQBB QBB VSS 2f
-CWEN ENN VSS 2f
-CWCL CLR VSS 2f
 .ends mf_rect
 
 .subckt mf_rect_inv Y A VDD VSS
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 $ 0.2 um against leakage
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 $ 0.2 um against leakage
 .ends mf_rect_inv
+
+.subckt mf_rect_load N VDD VSS
+XMN VSS N VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ gate cap, high state
+XMP VDD N VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ gate cap, low state
+.ends mf_rect_load
+
+.subckt mf_rect_slow Y A VDD VSS
+XMP Y A VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 $ weak, sets the arming delay
+XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ weak, sets the arming delay
+XMC VSS Y VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ gate as 50 fF load
+.ends mf_rect_slow
 
 .subckt mf_rect_nor2 Y A B VDD VSS
 XMP1 P1 A VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 $ 0.2 um against leakage

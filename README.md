@@ -17,6 +17,27 @@ the storage node rather than recharging the transducer's own 80 pF. From an 80 p
                        mf_bias: IBIAS to mf_cmp and mf_rect
 ```
 
+## How it works
+
+The transducer is a current source in parallel with its own 80 pF. Between flips the IP is an active
+full bridge: a common-gate comparator on each terminal (mf_cmp) turns on its sg13_hv PMOS pass device
+while that terminal is above VRECT, and cross-coupled NMOS hold the other terminal at ground (mf_rect).
+When the current crosses zero, the conducting comparator turns off and sets an armed latch, which holds
+both pass devices off and requests a flip.
+
+The sequencer (mf_seq, synthesized SystemVerilog on sg13g2_stdcell) then steps seven phases of 25 ns
+units of the 40 MHz bench clock, 4 units each at SPEED = 1 and 6 at SPEED = 0, with an empty unit between
+phases. It drives eleven switch lines through level shifters (mf_lsdrv) into the array (mf_array). The
+array stacks its four capacitors (C1, C2 = 240 pF, C3, C4 = 480 pF, x = 18) from ground in three ways,
+three in series, two in series and all in parallel, so that the high terminal steps down through three
+levels to ground, both terminals are shorted, and the low terminal steps up through the same levels. The
+charge taken from the transducer on the way down is given back on the way up, and the flip ends at
+Vr/VRECT = 0.708 with ideal switches. The clock is gated off between flips.
+
+A beta-multiplier reference with start-up (mf_bias) feeds the comparators and the over-voltage detector,
+which stops new flips above 3.0 V. The trim DACs (4 bits each, code 8 is zero trim) null each
+comparator's offset.
+
 ## Results
 
 RESULTS_TABLE
