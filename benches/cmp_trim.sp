@@ -69,14 +69,7 @@ meas tran r_high find v(vhv) at=t_high
 let d_high = v_high - r_high
 set d_high = "$&d_high"
 
-let up_mv = ($d_high - $d_mid) * 1000
-let down_mv = ($d_mid - $d_low) * 1000
-let span_mv = up_mv
-if down_mv lt up_mv
-  let span_mv = down_mv
-end
-print up_mv
-print down_mv
-print span_mv
 .endc
+
+.include benches/trim_span.inc
 .end

@@ -82,8 +82,12 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - The free-running clock forces many steps a period, so long whole-circuit runs approach the time
        limit of a run.
      - moderate
-     - Runs of 11 cycles from the operating point, with the CPU time printed by each whole-circuit run.
-     - Built: cpu_s printed by fcr_110k, fcr_80k and fcr_110k_meter.
+     - Runs of 7 cycles from the charge-balance operating point at the flip efficiency measured at typical
+       (0.68), two to settle and five to average, with the CPU time printed by each whole-circuit run.
+       A microsecond of the whole circuit was measured at about 14 s of CPU time (D2), so the bench time
+       is set to 45 minutes.
+     - Built: cpu_s printed by fcr_110k, fcr_80k and fcr_110k_meter, and the rows settled_110k and
+       settled_80k, which hold VRECT to less than 1 % a cycle over the averaging window.
 
 Later findings
 --------------
@@ -114,13 +118,14 @@ These were found while building and are kept here with the same weight as the re
        of the whole circuit took 1,300 steps and 40 s of CPU time.
      - serious
      - The benches set `xtrtol=7` and feed the 40 MHz clock as a sine from 50 ohm, which the sequencer's
-       kit input buffer squares. A microsecond then takes about 300 steps.
+       kit input buffer squares. They integrate with the trapezoidal rule and solve with KLU, which took
+       about half the CPU time of Gear's method on the same run.
      - cpu_s of every whole-circuit run.
    * - D3
      - The sequencer draws more than the 2.5 uW of the overhead split at typical, because every flop of
        the unit counter costs about 54 fJ a clock edge and the clock buffer and second gate were left out
        of the split.
      - moderate
-     - None yet. The goal overhead_uw (12 uW) is the binding figure, and the analog part stays below its
-       share.
+     - None yet. The goal overhead_uw (12 uW) is the binding figure. seq_power also stops with a time step
+       too small at fast_hot during the first flip, where no row needs it; the cause is not found.
      - seq_power and the goal overhead_uw.

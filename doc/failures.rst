@@ -66,6 +66,20 @@ Over-voltage hysteresis too wide
    A Schmitt trigger gave 0.44 V of hysteresis and tripped at 3.16 V. A long-channel inverter with a
    switched mirror feeding the sense node gives about 0.1 V.
 
+Latch set on the turn-on edge in the whole circuit
+   In the first whole-circuit run the flip latch set while comparator A was turning on, 2.5 us before
+   the current's zero crossing, and the array flipped in mid-conduction. Within one simulator step of
+   about 1 ns the arm and request latches jumped to the set state, because their nodes held only a few
+   fF and the step control never saw them. Arming now goes through a slow inverter (the latch arms about
+   9 ns after the comparator output rises), and each arm and request latch node carries a MOS-gate load of
+   60 to 95 fF.
+
+Pass-device well floating at turn-on
+   The same run stopped with a time step too small just as pass device B turned on for the first time,
+   with its n-well floating at 2.44 V, because both well selectors are off within a threshold of VRECT.
+   The last sample had VB 61 mV above VRECT and OUTB still low, which first read as a comparator that
+   never trips. Two devices now tie each well to VRECT while its pass device is on.
+
 Ideal sink drove a pin to -50 V
    An early testbench fed the over-voltage detector from an ideal 50 nA source, which drove the pin to
    about -50 V once the detector stopped conducting. The benches now take IBIAS from mf_bias itself.
