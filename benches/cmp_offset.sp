@@ -37,14 +37,11 @@ XRECT va vb vhv vhv vdda 0 ib2 outa outb done rstn flipen reqa reqb mf_rect
 set num_threads=1
 save v(va) v(vhv) v(outa) i(vhvs) i(vdda)
 tran 5n 130u 0 10n
+.endc
 
-* trip point on the turn-off edge of the slow ramp
-let vin = v(va) - v(vhv)
-meas tran t_trip when v(outa)=1.2 fall=1 from=4u
-meas tran vos_v find vin at=t_trip
-let vos_mv = vos_v * 1000
-print vos_mv
+.include benches/trip_offset.inc
 
+.control
 * delay on the 38 mV/us ramp, from the crossing of that trip point
 meas tran t_cross when vin=vos_v fall=1 from=112u
 meas tran t_out when v(outa)=1.2 fall=1 from=112u

@@ -1,7 +1,8 @@
 * whole-circuit testbench body, shared by fcr_110k and fcr_80k
 
-* operating point from charge balance at the expected flip efficiency eta0
-.param cp=80p rload=125k cload=680p voc=1 eta0=0.68
+* operating point from charge balance, with eta0 as the effective flip efficiency that also
+* takes up the overhead drawn from VRECT (0.60 gives the 2.36 V that fcr_110k settles to at typ)
+.param cp=80p rload=125k cload=680p voc=1 eta0=0.60
 .param ipk={2*3.14159265*freq*cp*voc}
 .param vr0={4*freq*cp*rload*voc/(1+2*freq*cp*rload*(1-eta0))}
 .csparam freq={freq}
@@ -55,8 +56,9 @@ Xdut va vb vrect vhv vdda vddd 0 clk rstn speed flip_en
 
 .control
 set num_threads=1
-* XSPICE cuts trtol to 1 for the whole circuit, which quadruples the steps of the clock buffer
-set xtrtol=7
+* XSPICE cuts trtol to 1 for the whole circuit, which quadruples the steps of the clock buffer.
+* 3 rather than the default 7, because 7 stopped on the comparator's regenerative edge at 80 kHz.
+set xtrtol=3
 save v(vrect) v(va) v(vb) v(vdda) i(vdda) i(vhv_meter) v(xdut.done) v(xdut.reqa) v(xdut.reqb)
 let period = 1/freq
 let t_stop = cycles*period

@@ -18,8 +18,8 @@ VDDQ vddq 0 {vdd}
 VBENCH vbench 0 {vdd}
 VCOSIM vcosim 0 {vdd}
 
-* 40 MHz clock: a sine from 200 ohm, squared by the clock input buffer
-VCLK clk_src 0 sin({vdd/2} {vdd/2} 40meg 0 0 0)
+* 40 MHz clock through the clock input buffer
+VCLK clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
 RCLK clk_src clk_in 200
 XCLKBUF clk clk_in vddq 0 sg13g2_buf_1
 
@@ -73,12 +73,9 @@ CRDONE r_done 0 5f
 .save i(vddq) v(vddq) v(done) v(r_done) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10)
 
-.options method=gear rshunt=1e12
 .tran 2n {tstart + tper + 10n}
 
 .control
-* XSPICE cuts trtol to 1 for the whole circuit, which quadruples the steps of the clock buffer
-set xtrtol=7
 run
 
 * Power over one period, and between the flips
