@@ -56,9 +56,8 @@ Xdut va vb vrect vhv vdda vddd 0 clk rstn speed flip_en
 
 .control
 set num_threads=1
-* XSPICE cuts trtol to 1 for the whole circuit, which quadruples the steps of the clock buffer.
-* 3 rather than the default 7, because 7 stopped on the comparator's regenerative edge at 80 kHz.
-set xtrtol=3
+* XSPICE cuts trtol to 1 for the whole circuit, which quadruples the steps of the clock buffer
+set xtrtol=7
 save v(vrect) v(va) v(vb) v(vdda) i(vdda) i(vhv_meter) v(xdut.done) v(xdut.reqa) v(xdut.reqb)
 let period = 1/freq
 let t_stop = cycles*period

@@ -196,7 +196,7 @@ Rspeed speed_src speed 10k
 .options rshunt=1e12 klu
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=7
 save v(line10) v(vhv) v(reqa) v(reqb)
 tran 2n {stop} 0 5n
 wrdata edge.txt v(line10) v(vhv) v(reqa) v(reqb)

@@ -82,10 +82,10 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - The free-running clock forces many steps a period, so long whole-circuit runs approach the time
        limit of a run.
      - moderate
-     - Runs of 7 cycles from the charge-balance operating point at the flip efficiency measured at typical
-       (0.68), two to settle and five to average, with the CPU time printed by each whole-circuit run.
-       A microsecond of the whole circuit was measured at about 14 s of CPU time (D2), so the bench time
-       is set to 45 minutes.
+     - Runs of 6 cycles, one to settle and five to average, from the charge-balance operating point with
+       an effective flip efficiency of 0.60, which is where fcr_110k settled at typical once the overhead
+       drawn from VRECT is taken into account. A microsecond of the whole circuit was measured at about
+       12 s of CPU time (D2), so the bench time is 50 minutes.
      - Built: cpu_s printed by fcr_110k, fcr_80k and fcr_110k_meter, and the rows settled_110k and
        settled_80k, which hold VRECT to less than 1 % a cycle over the averaging window.
 
@@ -129,3 +129,12 @@ These were found while building and are kept here with the same weight as the re
      - None yet. The goal overhead_uw (12 uW) is the binding figure. seq_power also stops with a time step
        too small at fast_hot during the first flip, where no row needs it; the cause is not found.
      - seq_power and the goal overhead_uw.
+   * - D4
+     - Whole-circuit runs stopped with a time step too small on a comparator's turn-on edge, at corners
+       that changed from run to run, and one run at fast_hot flipped once too often in five cycles, so
+       VRECT sagged to 1.9 V and the output power fell to 29 uW. The regenerative loop of the comparator
+       had 1 fF and 0.5 fF on its two nodes and snapped within picoseconds.
+     - serious
+     - The loop's nodes carry 5 fF of routing each. Any row that still fails stays pending with its
+       figure.
+     - fcr_110k and fcr_80k at fast_hot (rows pout_110k, pout_80k, eta_flip, settled and flips).

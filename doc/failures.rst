@@ -122,3 +122,15 @@ Forty seconds a microsecond
    present, and the corners of the pulse clock were breakpoints. The benches set `xtrtol=7` and drive the
    clock as a 40 MHz sine from 50 ohm, which the kit input buffer squares, so a microsecond takes about
    300 steps.
+
+Measurement printed a span with one side missing
+   The first trim-span measurement took the up side as the span when the down side's trip point was
+   missing, and an unset trip point expanded to nothing and gave -2,400 mV. The span is now the shorter
+   side computed in one expression, and nothing is printed unless all three trip points are present.
+
+Simulator stop on the comparator's turn-on edge
+   Whole-circuit runs stopped with a time step too small (cause unrecorded) just as a comparator turned
+   on, at corners that changed with the simulator settings, and one run at fast_hot flipped once too
+   often in five cycles. The comparator's regenerative loop through XM5 and XMF had 1 fF and 0.5 fF on
+   its nodes, so it snapped within picoseconds. A lower trtol only moved the stop to other runs. The two
+   nodes now carry 5 fF of estimated routing each, and the failing 80 kHz case runs through.

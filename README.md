@@ -40,7 +40,16 @@ comparator's offset.
 
 ## Results
 
+All figures come from the schematic (no layout is extracted yet), simulated by `signoff run
+signoff/matrix_flip.toml` on this revision, and are the worst over the corners unless a corner is
+named. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff,
+1.32 V, 70 C, passives bcs). A row in *pending* is not met and stands in signoff/pending with its reason.
+
 RESULTS_TABLE
+
+Vr/VRECT is taken when DONE rises at the end of the flip, so it includes the charge that the transducer
+current adds during the 875 ns of the flip. The array alone, stepped through the same phases from a
+standing current zero, gives 0.70 (array_phase).
 
 ## Use
 
