@@ -70,7 +70,8 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - The comparators take VRECT from VHV, which is metered. The level shifters take their low rail
        from VDDA, so it is metered too. The sequencer is metered by seq_power on the synthesized netlist.
      - Built: fcr_110k_meter, a known answer of 1 uA more from VHV (goal meter_delta_uw, 2.4 uW within
-       5 %), and seq_power.
+       5 %), and seq_power. The known-answer run still stops on a comparator turn-on edge (D4), so its
+       goal is pending.
    * - R8
      - The overhead split did not close at 12 uW.
      - serious
@@ -135,6 +136,7 @@ These were found while building and are kept here with the same weight as the re
        VRECT sagged to 1.9 V and the output power fell to 29 uW. The regenerative loop of the comparator
        had 1 fF and 0.5 fF on its two nodes and snapped within picoseconds.
      - serious
-     - The loop's nodes carry 5 fF of routing each. Any row that still fails stays pending with its
-       figure.
+     - The loop's nodes carry 5 fF of routing each, which let the failing 80 kHz case run through. Runs
+       at other corners still stop, and fast_hot still loses VRECT, so the rows stay pending with their
+       figures. The comparator's hysteresis at turn-on is the next thing to raise.
      - fcr_110k and fcr_80k at fast_hot (rows pout_110k, pout_80k, eta_flip, settled and flips).

@@ -133,4 +133,5 @@ Simulator stop on the comparator's turn-on edge
    on, at corners that changed with the simulator settings, and one run at fast_hot flipped once too
    often in five cycles. The comparator's regenerative loop through XM5 and XMF had 1 fF and 0.5 fF on
    its nodes, so it snapped within picoseconds. A lower trtol only moved the stop to other runs. The two
-   nodes now carry 5 fF of estimated routing each, and the failing 80 kHz case runs through.
+   nodes now carry 5 fF of estimated routing each, and the failing 80 kHz case runs through, but runs at
+   other corners still stop and fast_hot still loses VRECT. This is open, and its rows are pending.

@@ -45,7 +45,28 @@ signoff/matrix_flip.toml` on this revision, and are the worst over the corners u
 named. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff,
 1.32 V, 70 C, passives bcs). A row in *pending* is not met and stands in signoff/pending with its reason.
 
-RESULTS_TABLE
+| Row of the specification | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Output power, 110 kHz, fast speed (pout_110k) | at least 35 uW | 40.6 uW | run stops | 26.4 uW | met at typ (pout_110k_typ), pending elsewhere |
+| Output power, 80 kHz, slow speed (pout_80k) | at least 24 uW | run stops | 27.9 uW | 15.3 uW | pending |
+| Flipping efficiency Vr/VRECT, 110 kHz (eta_flip) | at least 0.62 | 0.738 | run stops | 0.739 | pending (no value at slow_cold) |
+| Flipping efficiency at typ (stretch) | at least 0.70 | 0.738 | | | met |
+| Comparator offset sigma, 30 samples (offset_sigma) | at most 4 mV | 1.56 mV | | | met |
+| Trim reach, shorter side (trim_span) | at least 16 mV | 19.6 mV | 17.0 mV | 23.9 mV | met |
+| Flip start after trim (flip_start) | at most 300 ns | 130 ns | 233 ns | 180 ns | met |
+| Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | -22 to 208 ns | | | met |
+| Reference start-up from a 10 us ramp (bias_startup) | at most 20 us | 8.0 us | 10.5 us | 7.8 us | met |
+| Overhead from VDDA and VHV, 110 kHz (overhead_analog) | | 5.8 uW | | | |
+| Sequencer from VDDD (seq_power) | | 4.35 uW | | | |
+| Overhead in all (goal overhead_uw) | at most 12 uW | 10.1 uW | | | met |
+| Model output power and MOPIR | | | | | pending, model not built |
+| Sequencer testbench, reset test, slack and routing | | | | | pending, not built |
+
+The project's own rows: the phase table gives 0.708 with ideal switches (array_ideal, 0.7077 at every
+corner), and the array settles within 0.46 % at the end of every on-time through the real level
+shifters (array_phase, row array_settle). "Run stops" means that ngspice stopped with a time step too
+small on a comparator's turn-on edge, so the run gave no figure. At fast_hot the whole circuit loses
+VRECT, which is a design fault still open (the design review, finding D4).
 
 Vr/VRECT is taken when DONE rises at the end of the flip, so it includes the charge that the transducer
 current adds during the 875 ns of the flip. The array alone, stepped through the same phases from a
