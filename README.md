@@ -41,7 +41,7 @@ comparator's offset.
 ## Results
 
 All figures come from the schematic (no layout is extracted yet), simulated by `signoff run
-signoff/matrix_flip.toml` on this revision, and are the worst over the corners unless a corner is
+signoff/matrix_flip.toml` in the CI run of commit 13cb730, whose circuits and benches this revision keeps, and are the worst over the corners unless a corner is
 named. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff,
 1.32 V, 70 C, passives bcs). A row in *pending* is not met and stands in signoff/pending with its reason.
 
