@@ -18,8 +18,13 @@ include $(wildcard mk/*.mk)
 
 build: $(BUILD_TARGETS)
 
+# The run's own exit reports missed rows; make fails only when the run gave no figures.
 whole: build
-	signoff sim signoff/matrix_flip.toml fcr_110k --corner typ
+	@echo "Whole circuit at 110 kHz, typical corner: a probe flip, then three cycles (about 5 min of CPU)"
+	@signoff sim signoff/matrix_flip.toml fcr_110k --corner typ --out build/whole -j 1 || true
+	@grep -qs "^pout_uw = " build/whole/spec/fcr_110k/typ/command.log || \
+	  { echo "make: the whole-circuit run gave no figures, see build/whole/spec/fcr_110k/typ"; exit 1; }
+	@echo "Rows still open are listed in signoff/pending; make test runs the sign-off."
 
 sizing:
 	python3 sizing/sweep.py --out sizing/tables

@@ -17,11 +17,12 @@ RRST hi rstn 1k
 RFE hi flipen 1k
 
 * DONE from the sequencer, one 25 ns unit after each set
-VDONE donep 0 PWL(0 0 107u 0 107.002u {vdd} 107.025u {vdd} 107.027u 0 117u 0 117.002u {vdd} 117.025u {vdd} 117.027u 0)
+VDONE donep 0 PWL(0 0 14.5u 0 14.501u {vdd} 14.525u {vdd} 14.526u 0 19u 0 19.001u {vdd} 19.025u {vdd} 19.026u 0)
 RDONE donep done 1k
 
-* VA: slow ramp from +60 mV to -40 mV at 1 mV/us, back up, a 38 mV/us ramp, then idle at 0 V
-VAS vas 0 PWL(0 2.46 5u 2.46 105u 2.36 108u 2.36 110u 2.44 112u 2.44 114.105u 2.36 116u 2.36 118u 0 130u 0)
+* VA: ramp from +30 mV to -20 mV at 5 mV/us, back up, a 38 mV/us ramp, then idle at 0 V. The
+* comparator delay shifts every sample's trip by the same 0.7 mV at 5 mV/us, which the sigma drops.
+VAS vas 0 PWL(0 2.43 4u 2.43 14u 2.38 15u 2.38 16u 2.44 17u 2.44 18.105u 2.40 18.6u 2.36 20u 2.36 21u 0 26u 0)
 RAS vas va 100
 VBS vbs 0 0
 RBS vbs vb 10k
@@ -36,21 +37,21 @@ XRECT va vb vhv vhv vdda 0 ib2 outa outb done rstn flipen reqa reqb mf_rect
 .control
 set num_threads=1
 save v(va) v(vhv) v(outa) i(vhvs) i(vdda)
-tran 5n 130u 0 10n
+tran 5n 26u 0 20n
 .endc
 
 .include benches/trip_offset.inc
 
 .control
 * delay on the 38 mV/us ramp, from the crossing of that trip point
-meas tran t_cross when vin=vos_v fall=1 from=112u
-meas tran t_out when v(outa)=1.2 fall=1 from=112u
+meas tran t_cross when vin=vos_v fall=1 from=16.5u
+meas tran t_out when v(outa)=1.2 fall=1 from=16.5u
 let t_delay_ns = (t_out - t_cross) * 1e9
 print t_delay_ns
 
 * idle currents with both terminals low
-meas tran i_vhv avg i(vhvs) from=122u to=130u
-meas tran i_vdda avg i(vdda) from=122u to=130u
+meas tran i_vhv avg i(vhvs) from=23u to=26u
+meas tran i_vdda avg i(vdda) from=23u to=26u
 let i_vhv_ua = -i_vhv * 1e6
 let i_vdda_ua = -i_vdda * 1e6
 print i_vhv_ua

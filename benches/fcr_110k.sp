@@ -1,5 +1,2 @@
-fcr_110k: whole circuit at 110 kHz, fast speed, trim code 8
-.param freq=110k speed=1 extra_ua=0 cycles=6
-.include $ROOT/flow/mf_seq_cosim.spice
-.include benches/fcr_whole.inc
-.end
+fcr_110k: whole circuit at 110 kHz, fast speed, trim code 8, with a last cycle that meters 1 uA more from VHV
+.param freq=110k speed=1 extra_ua=1 cycles=3

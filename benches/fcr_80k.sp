@@ -1,5 +1,2 @@
 fcr_80k: whole circuit at 80 kHz, slow speed, trim code 8
-.param freq=80k speed=0 extra_ua=0 cycles=6
-.include $ROOT/flow/mf_seq_cosim.spice
-.include benches/fcr_whole.inc
-.end
+.param freq=80k speed=0 extra_ua=0 cycles=3

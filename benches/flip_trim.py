@@ -17,11 +17,15 @@ CLOAD = 680e-12
 ETA0 = 0.66
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
-# comparator input slope at the 110 kHz crossing, so the trim also takes up the comparator delay
-TRIM_SLOPE = 38e3
-TRIM_SPAN = 70e-3
+# comparator input slopes at the 110 and 80 kHz crossings (mV/us), about 1 kOhm of pass device
+SLOPE_110 = 38.0
+SLOPE_80 = 20.0
+TRIM_SPAN = 50e-3
 LINE_LOAD = 60e-15
 EDGES = (("a", 110e3), ("b", 110e3), ("a", 80e3), ("b", 80e3))
+# each edge run starts this long before its crossing, with its pass device already conducting
+EDGE_LEAD = 0.6e-6
+EDGE_AFTER = 0.7e-6
 
 
 class RunError(RuntimeError):
@@ -82,6 +86,32 @@ def trim_search(measure, codes=16):
                 high[side] = middle[side]
     best = {side: min(seen[side], key=lambda code: abs(seen[side][code])) for side in sides}
     return best, {side: seen[side][best[side]] for side in sides}
+
+
+def predicted_lags(trip_110, trip_110_ref, trip_80_ref, system_ns):
+    """Flip-start errors (ns) at 110 and 80 kHz of a code whose 110 kHz trip is trip_110 (mV).
+
+    A trip is VA - VRECT when the comparator output falls on a ramp at the crossing's slope, so it holds
+    the comparator delay. The reference trips of one code at both slopes give the 80 kHz trip of any
+    other code, because the code moves the offset alone. system_ns holds the rest of the chain at
+    110 and 80 kHz.
+    """
+    trip_80 = trip_80_ref + trip_110 - trip_110_ref
+    return system_ns[0] - trip_110 / SLOPE_110 * 1e3, system_ns[1] - trip_80 / SLOPE_80 * 1e3
+
+
+def minimax_code(lags):
+    """The code whose larger error of the two frequencies is smallest; lags is {code: (ns, ns)}."""
+    if not lags:
+        raise RunError("no code was measured")
+    return min(sorted(lags), key=lambda code: max(abs(lags[code][0]), abs(lags[code][1])))
+
+
+def worst_lag(lags):
+    """The largest absolute flip-start error, early or late, of a set of edges (ns)."""
+    if not lags:
+        raise RunError("no edge was measured")
+    return max(abs(lag) for lag in lags.values())
 
 
 def read_wrdata(path, columns):
@@ -148,11 +178,24 @@ def dut(codes, sequencer=True):
     return "\n".join(lines)
 
 
-def trim_deck(header, netlist, codes, vrect):
-    # both inputs fall through VRECT at the crossing slope, latches held in reset
-    span_time = 2 * TRIM_SPAN / TRIM_SLOPE
-    start, stop = 0.5e-6, 0.5e-6 + span_time
-    ramp = f"pwl(0 {vrect + TRIM_SPAN} {start} {vrect + TRIM_SPAN} {stop} {vrect - TRIM_SPAN})"
+def ramp_windows(slopes):
+    """Start and end times of falling ramps through +-TRIM_SPAN, one a slope (mV/us), one after another."""
+    windows, time = [], 0.5e-6
+    for slope in slopes:
+        stop = time + 2 * TRIM_SPAN * 1e3 / slope * 1e-6
+        windows.append((time, stop))
+        time = stop + 0.5e-6
+    return windows
+
+
+def trim_deck(header, netlist, codes, vrect, slopes):
+    # both inputs fall through VRECT at each crossing slope in turn, latches held in reset
+    points = [(0, vrect + TRIM_SPAN)]
+    for start, stop in ramp_windows(slopes):
+        points += [(start, vrect + TRIM_SPAN), (stop, vrect - TRIM_SPAN),
+                   (stop + 0.2e-6, vrect - TRIM_SPAN), (stop + 0.3e-6, vrect + TRIM_SPAN)]
+    ramp = "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+    end = points[-1][0] + 0.1e-6
     return f"""flip_trim: trim ramp
 {header}
 .include {netlist}
@@ -165,7 +208,7 @@ Vrstn rstn 0 0
 .control
 set num_threads=1
 save v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
-tran 2n {stop + 0.5e-6} 0 5n
+tran 2n {end:.6e} 0 5n
 wrdata trim.txt v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
 .endc
 .end
@@ -173,18 +216,19 @@ wrdata trim.txt v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
 
 
 def edge_deck(header, cosim, netlist, codes, side, freq):
-    # the edge's own pass device conducts from the start and its current crosses zero a quarter period later
+    # the edge's own pass device conducts from the start and its current crosses zero EDGE_LEAD later
     vrect = 4 * freq * CP * RLOAD / (1 + 2 * freq * CP * RLOAD * (1 - ETA0))
     peak = 2 * math.pi * freq * CP
+    phase = 180 - 360 * freq * EDGE_LEAD
     high, low = ("va", "vb") if side == "a" else ("vb", "va")
     speed = "{vdd}" if freq > 95e3 else "0"
-    stop = 0.25 / freq + 1.5e-6
+    stop = EDGE_LEAD + EDGE_AFTER
     return f"""flip_trim: {side.upper()} edge at {freq / 1e3:g} kHz
 {header}
 .include {netlist}
 {cosim}
 {dut(codes)}
-Ipiezo {low} {high} sin(0 {peak} {freq} 0 0 90)
+Ipiezo {low} {high} sin(0 {peak} {freq} 0 0 {phase:.4f})
 Cpiezo va vb {CP}
 Rload vrect 0 {RLOAD}
 Cload vrect 0 {CLOAD}
@@ -237,47 +281,86 @@ def main():
     vrect_trim = 4 * 110e3 * CP * RLOAD / (1 + 2 * 110e3 * CP * RLOAD * (1 - ETA0))
     count = [0]
 
-    def measure(codes):
+    def trips(codes, slopes):
         count[0] += 1
         name = f"trim{count[0]}"
-        run_ngspice(trim_deck(trim_header, netlist, codes, vrect_trim), folder, name)
+        run_ngspice(trim_deck(trim_header, netlist, codes, vrect_trim, slopes), folder, name)
         time, va, vb, vrect, outa, outb, vhv = read_wrdata(folder / "trim.txt", 6)
         half = [value / 2 for value in vhv]
-        offsets = {}
+        found = {}
         for side, vin, out in (("a", va, outa), ("b", vb, outb)):
-            moment = crossing(time, out, half, rising=False, after=0.4e-6)
-            if moment is None:
-                offsets[side] = None
-                continue
-            index = min(range(len(time)), key=lambda i: abs(time[i] - moment))
-            offsets[side] = (vin[index] - vrect[index]) * 1e3
-        return offsets
+            found[side] = []
+            for begin, _ in ramp_windows(slopes):
+                moment = crossing(time, out, half, rising=False, after=begin - 0.1e-6)
+                if moment is None:
+                    found[side].append(None)
+                    continue
+                index = min(range(len(time)), key=lambda i: abs(time[i] - moment))
+                found[side].append((vin[index] - vrect[index]) * 1e3)
+        return found
+
+    def edge_lag(header, codes, side, freq, name):
+        run_ngspice(edge_deck(header, cosim, netlist, codes, side, freq), folder, name)
+        time, line, vhv, reqa, reqb = read_wrdata(folder / "edge.txt", 4)
+        half = [value / 2 for value in vhv]
+        after = 0.3e-6
+        start = crossing(time, line, half, rising=True, after=after)
+        own, other = (reqa, reqb) if side == "a" else (reqb, reqa)
+        own_request = crossing(time, own, [0.6] * len(time), rising=True, after=after)
+        other_request = crossing(time, other, [0.6] * len(time), rising=True, after=after)
+        if start is None or own_request is None:
+            raise RunError(f"edge {side.upper()} at {freq / 1e3:g} kHz: no flip started")
+        if other_request is not None and other_request < start:
+            raise RunError(f"edge {side.upper()} at {freq / 1e3:g} kHz: the other latch set first")
+        return (start - EDGE_LEAD) * 1e9
 
     try:
-        codes, offsets = trim_search(measure)
-        print(f"code_a = {codes['a']}")
-        print(f"code_b = {codes['b']}")
-        print(f"residual_a_mv = {offsets['a']:.3f}")
-        print(f"residual_b_mv = {offsets['b']:.3f}")
+        # Code 8 at both slopes, and an A edge at each frequency for the delay of the rest of the chain
+        middle = {"a": 8, "b": 8}
+        reference = trips(middle, (SLOPE_110, SLOPE_80))
+        for side in ("a", "b"):
+            if None in reference[side]:
+                raise RunError(f"no trip point for comparator {side.upper()} at code 8")
+        system_ns = (edge_lag(trim_header, middle, "a", 110e3, "trim_edge_110k") + reference["a"][0] / SLOPE_110 * 1e3,
+                     edge_lag(trim_header, middle, "a", 80e3, "trim_edge_80k") + reference["a"][1] / SLOPE_80 * 1e3)
+        seen = {side: {8: predicted_lags(reference[side][0], reference[side][0], reference[side][1], system_ns)}
+                for side in ("a", "b")}
+
+        # search on the sum of the two errors, then the code with the smaller worse one
+        def measure(codes):
+            found = trips(codes, (SLOPE_110,))
+            balance = {}
+            for side in ("a", "b"):
+                if found[side][0] is None:
+                    balance[side] = None
+                    continue
+                lags = predicted_lags(found[side][0], reference[side][0], reference[side][1], system_ns)
+                seen[side][codes[side]] = lags
+                balance[side] = lags[0] + lags[1]
+            return balance
+
+        trim_search(measure)
+        codes = {side: minimax_code(seen[side]) for side in ("a", "b")}
+        for side in ("a", "b"):
+            for code, (late_110, late_80) in sorted(seen[side].items()):
+                print(f"flip_trim: {side.upper()} code {code}: {late_110:.1f} ns at 110 kHz, {late_80:.1f} ns at 80 kHz",
+                      file=sys.stderr)
+        print(f"system_110k_ns = {system_ns[0]:.1f}")
+        print(f"system_80k_ns = {system_ns[1]:.1f}")
+        for side in ("a", "b"):
+            predicted = seen[side][codes[side]]
+            print(f"code_{side} = {codes[side]}")
+            print(f"trim_{side}_110k_ns = {predicted[0]:.1f}")
+            print(f"trim_{side}_80k_ns = {predicted[1]:.1f}")
+
+        # the four edges at the corner
         lags = {}
         for side, freq in EDGES:
             name = f"edge_{side}_{int(freq / 1e3)}k"
-            run_ngspice(edge_deck(header_text, cosim, netlist, codes, side, freq), folder, name)
-            time, line, vhv, reqa, reqb = read_wrdata(folder / "edge.txt", 4)
-            half = [value / 2 for value in vhv]
-            start = crossing(time, line, half, rising=True, after=0.1 / freq)
-            own, other = (reqa, reqb) if side == "a" else (reqb, reqa)
-            own_request = crossing(time, own, [0.6] * len(time), rising=True, after=0.1 / freq)
-            other_request = crossing(time, other, [0.6] * len(time), rising=True, after=0.1 / freq)
-            if start is None or own_request is None:
-                raise RunError(f"edge {side.upper()} at {freq / 1e3:g} kHz: no flip started")
-            if other_request is not None and other_request < start:
-                raise RunError(f"edge {side.upper()} at {freq / 1e3:g} kHz: the other latch set first")
-            lags[name] = (start - 0.25 / freq) * 1e9
+            lags[name] = edge_lag(header_text, codes, side, freq, name)
         for name, lag in lags.items():
             print(f"lag_{name[5:]}_ns = {lag:.1f}")
-        for lag in lags.values():
-            print(f"lag_ns = {lag:.1f}")
+        print(f"lag_ns = {worst_lag(lags):.1f}")
     except RunError as error:
         print(f"flip_trim: {error}", file=sys.stderr)
         return 1

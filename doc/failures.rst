@@ -34,6 +34,30 @@ Settling read too high
    The first sample fell after the next phase's switches had started to close. The error is now
    sampled 2 ns before the next input edge.
 
+Bootstrap cascode past 3.3 V as the switch opened
+   The boosted gate's cascode XM8 reached 3.8 V at VHV = 3.15 V because Y dropped ahead of G. Y is now
+   held at VHV while the switch is closed (XM12) and released slowly through a weak XM9.
+
+Bootstrap bottom plate below ground as the switch closed
+   The bottom plate floated while G drew its charge from the capacitor and fell to -0.48 V, putting
+   3.78 V on XM5 and XM6. XM2L, driven by a delayed copy of ONB (LATE), holds it at VSS until G is up.
+
+Small bootstrap nodes kicked below ground
+   A long XM11 in triode coupled the driver's fast ON edge into LATE. XM11 is short now, and LATE
+   carries a sized 19 fF delay capacitor.
+
+Node A drained through the bootstrap
+   XM3 and XM2L overlapped and took 0.005 off the flip efficiency. A faster fall and slower rise of
+   LATE and a weak XM7 bring the loss to about 0.003.
+
+Released level-shifter node below ground
+   On the side being released, the cross-coupled node of mf_lsdrv was kicked below VSS by the falling
+   opposite node through the PMOS gate capacitance, and the pull-down's channel charge added to it on
+   the kit buffer's fast edges: 0.54 V below VSS, or 3.74 V across XMP1 at VHV = 3.2 V. Cross-coupled
+   NMOS keepers and long-channel inverters each cured part of it at a cost in charge. The pull-downs
+   are now minimum LV devices under HV cascodes whose gates sit at VDDD, so the charge lands on the
+   cascode node, and the pull-ups are minimum size.
+
 Comparators and rectifier
 -------------------------
 
@@ -84,8 +108,77 @@ Ideal sink drove a pin to -50 V
    An early testbench fed the over-voltage detector from an ideal 50 nA source, which drove the pin to
    about -50 V once the detector stopped conducting. The benches now take IBIAS from mf_bias itself.
 
+Latch jumped at the comparator's turn-on
+   Once the 60 to 95 fF of gate loads and the slow arming inverter were removed, the block bench set a
+   latch at a comparator's turn-on with no set input, at every step from 4 ns down to 25 ps. A latch
+   node swings a few fC, below ngspice's charge tolerance of 10 fC, and trtol 7 loosened the check
+   further, so steps in which the latch jumped were accepted. The latch benches now run with trtol 1
+   and a charge tolerance of 0.1 fC, and the arming blank is a real 40 ns delay (a weak NMOS
+   discharging 100 fF of MIM).
+
+Forcing a terminal lifted the other
+   Forcing VA up pushed VB to 0.9 V through Cp for about 100 ns, which flipped the idle timer's choice
+   of the higher terminal and cut the forced conduction short. The choice is now latched when the
+   timer fires.
+
+Idle timer fired early
+   With 1 pF the timer fired after 9.7 us. 2 pF gives 20 us at typ.
+
+Co-simulation reversed in time
+   With a charge tolerance of 1 fC the FLIP_EN bench stopped with "time reversal" from the Icarus
+   interface, because a rejected step left Icarus 6 ps ahead of the analog time. 0.1 fC runs through.
+
+Over-voltage trip moved with the corner
+   Three diode drops and an inverter threshold tripped between 2.72 V (fast_hot) and 3.24 V (ss, 0 C,
+   1.32 V) and lost the hysteresis at ss, 0 C. The detector now compares a 75 MOhm rhigh divider of
+   VRECT against an HBT Brokaw cell and trips within 2.99 to 3.00 V at every corner and crossing, with
+   100 to 111 mV of hysteresis.
+
+Divider tap lagged VRECT
+   The rhigh resistors' own capacitance to substrate made the tap lag VRECT by 17 to 30 us. MIM
+   capacitors in the inverse ratio make the divider flat.
+
+Detector slow near balance
+   On 2.5 mV/us ramps the trip came 30 mV late and the release 60 mV late, because the 16 nA cell has
+   little gain near balance. The sweep ramps four times slower, and the static hysteresis was cut to
+   70 mV.
+
+False over-voltage while VRECT ramps up
+   With the cascode gate at 0.55 VRECT, Q2 saturated at low VRECT and flagged an over-voltage from 1.69
+   to 1.89 V at slow_cold. The gate now sits at 0.70 VRECT, which narrows the window to 1.62 to 1.77 V
+   on a ramp from 0 V. It only shows on a start from 0 V and is still open.
+
+HBT thermal node in the whole circuit
+   The first whole-circuit run with the new detector stopped after "The temperature limiting function
+   received NaN" from the npn13G2 self-heating network. The cells carry 16 nA, so self-heating is off
+   in both instances.
+
 Reference and sequencer
 -----------------------
+
+Reference held at zero current
+   The first start-up kicked the core only through 96 fF from the VDDA ramp, so a 1 ms ramp or VDDA
+   already up left it at zero current (0.08 nA at slow_cold). A stack of long HV PMOS now holds the
+   start node up while the core carries no current, and the core's own mirror pulls it down once it
+   runs, leaving a few nA in the branch.
+
+Start time on a dip at the band edge
+   After the start, IBIAS1 dips to 123 nA at slow_cold, within 1 % of the band's lower edge, so the
+   measured start moves from 1.5 to 3.1 us when the step is halved. Both lie far inside 20 us.
+
+Runt edge seen by some flops only
+   The first-cut sequencer let the request drive the clock gate and the start logic directly. Swept
+   across the clock gate's capture window at transistor level it ended phase 1 one unit early at 6 of
+   15 points at fast_hot and 8 of 15 at slow_cold, because the unit counter took the runt edge. The
+   first gated edge now loads only the start flop of the requesting side.
+
+Capture bracket missed at slow_cold
+   The latch model's clock-to-output delay moved the capture edge out of a bracket of +-300 ps. The
+   sweep now spans -800 to +300 ps.
+
+Flop stopped the first-cut sweep
+   At slow_cold a flop resolving from the runt stopped the run with a time step too small. The sweep
+   uses Gear integration, which damps it and also runs faster.
 
 Compiled sequencer not found
    `$ROOT` is not substituted inside a cell file, and ngspice lowers the case of the `sim_args` path,
@@ -107,6 +200,30 @@ Output mirrors ran high
 Cascodes below their rated length
    The output cascodes were first drawn at 0.45 um, and the rated-length test flagged them because their
    drains see VHV. They are 0.6 um.
+
+Comparator layout
+-----------------
+
+Schematic-only trim fault no longer seen
+   Once mf_cmp had a layout, the sign-off simulated the extracted cell, which still held eight MSB
+   units, so the planted trim fault left trim_span at 16.9 mV or more. The slip is now made in the
+   schematic and in the layout script together, with a build step that redraws the cell, so LVS
+   matches and trim_span falls to about 2 mV.
+
+Long routes on the regenerative nodes
+   With every trunk in the middle of the cell, X carried 69 fF of wiring and Y 44 fF. Each side's
+   trunks now run over its own devices, which brings X to 28 fF and Y to 20 fF.
+
+X beside Y, and X beside the trim lines
+   Sorted trunk order put X, Y and OUT side by side (5.4 fF from X to Y). Beside T1 and T2 the swing
+   of X reached G through the closed bit switches and cut trim_span by 0.8 mV at slow_cold. Moving
+   trunks now sit between trim lines only.
+
+Gain-stage stubs side by side
+   The gate and drain stubs of XM5, XMF, XMON and XMOP ran 0.25 um apart. Their contact columns now
+   sit 1 um from the gate, which brings Y to 13.4 fF and the extracted delay from 274 to 243 ns.
+   The schematic's delay is 113 ns, because XM6 lifts Y with 160 nA and each fF on Y costs about
+   7.5 ns.
 
 Whole circuit
 -------------
@@ -133,5 +250,37 @@ Simulator stop on the comparator's turn-on edge
    on, at corners that changed with the simulator settings, and one run at fast_hot flipped once too
    often in five cycles. The comparator's regenerative loop through XM5 and XMF had 1 fF and 0.5 fF on
    its nodes, so it snapped within picoseconds. A lower trtol only moved the stop to other runs. The two
-   nodes now carry 5 fF of estimated routing each, and the failing 80 kHz case runs through, but runs at
-   other corners still stop and fast_hot still loses VRECT. This is open, and its rows are pending.
+   nodes were given 5 fF of estimated routing each, which let one failing case run through but did not
+   cure the others. The cause and the fix are in the next two notes, and the drawn cell now carries its
+   extracted capacitance instead.
+
+Every step at the maximum step
+   With trtol at 7 and ngspice's charge tolerance of 10 fC, which is more than the whole charge of a
+   logic node, the truncation-error control never shortened a step, and every step of a whole-circuit
+   run was the 5 ns maximum. A step could then carry comparator A's whole turn-on together with its pass
+   gate and the latch (Y fell 1.4 V and the pass gate 2 V within one step), and from that point Newton
+   failed at every shorter step. Which run stopped changed with any small change (KLU against the sparse
+   solver, a new start time), so it looked random. The same run at typ stopped at 25.8 us with 5 ns and
+   ran through with 2.5 ns, giving 37.38 against 37.40 uW. Gear integration and a charge tolerance of
+   0.1 fC also ran through, at 2.3 and 2.4 times the CPU time, and 1 fC still stopped. The benches now
+   use 2.5 ns, and make step-check reruns them at 1.25 ns.
+
+The operating point of one corner
+   The runs started every corner and frequency from one charge-balance point tuned to 110 kHz at typ,
+   so VRECT still moved 1.2 to 1.6 % a cycle after six cycles, and the typ run read 40.6 uW on its way
+   down to 37.4 uW. Each run now flips once from the charge-balance guess, measures that corner's
+   effective flip efficiency, VHV current and capacitor voltages on that flip, and starts the measured
+   run from the operating point they give. VRECT then moves 0.3 to 0.5 % a cycle from the first cycle
+   on, and three cycles are enough.
+
+Co-simulation lost on a restarted transient
+   The first form of that probe ran both transients in one deck with alterparam and reset. The second
+   start of the compiled sequencer found no ports ("This VVP simulation has already run and can not be
+   reused"), so the probe and the measured run are two ngspice runs of one command bench
+   (benches/fcr_run.py).
+
+Clock edges set the cost of a run
+   A whole-circuit time point takes about 6 Newton iterations against 3.3 without the clock, because
+   the sequencer's kit input buffer switches from rail to rail within one step at every clock edge.
+   A 4 us run took 36.5 s with the clock and 19.6 s without it. The clock is the bench's, so it stays, and the runs
+   are kept short instead.

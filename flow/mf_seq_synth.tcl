@@ -2,10 +2,12 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set out build/seq
+# SEQ_RTL and SEQ_OUT let the capture sweep synthesize another version of the sequencer
+set rtl [expr {[info exists ::env(SEQ_RTL)] ? $::env(SEQ_RTL) : "rtl/mf_seq.sv"}]
+set out [expr {[info exists ::env(SEQ_OUT)] ? $::env(SEQ_OUT) : "build/seq"}]
 
 read_liberty -lib $liberty
-read_slang rtl/mf_seq.sv --top mf_seq
+read_slang $rtl --top mf_seq
 hierarchy -check -top mf_seq
 
 synth -top mf_seq -flatten

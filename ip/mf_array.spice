@@ -20,18 +20,29 @@ XCW WELL VSS cap_cmim w=4.5u l=4.5u
 XCB TOP BOT cap_cmim w={cw} l={cw}
 CBOT BOT VSS {cw*cw*7.5e-6} $ MIM bottom-plate parasitic (0.5 %), estimated wire load
 XM1 TOP G VHV TOP sg13_hv_pmos w=2u l=0.5u ng=1 $ refills the capacitor within one open phase
-XM2 BOT ONB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ bottom plate only
 XM3 BOT G A VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ lifts the bottom plate in a few ns
 
+* G draws its charge from XCB through XM4 as the switch closes. BOT must be held at VSS
+* until XM3 conducts, or it is dragged below VSS and X and BOT take VHV plus the undershoot.
+* LATE is a delayed copy of ONB, so XM2L lets go of BOT once G is up and grabs it only
+* after G has come down. Any longer overlap with XM3 drains node A.
+XM2 BOT ONB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ weak, so G keeps up with BOT as the switch opens
+XM2L BOT LATE VSS VSS sg13_hv_nmos w=8u l=0.6u ng=1 $ holds BOT within 0.1 V while G charges
+XM10 LATE ON VHV VHV sg13_hv_pmos w=0.3u l=2u ng=1 $ slow rise, XM2L waits for G to fall
+XM11 LATE ON VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ lets go of BOT about 1 ns after XM3 conducts
+XCL LATE VSS cap_cmim w=3.6u l=3.6u $ 19 fF, sets both delays and swamps the ON edge on LATE
+
 * gate path
-XM4 G X TOP TOP sg13_hv_pmos w=2u l=0.5u ng=1 $ charges G in about 2 ns
+XM4 G X TOP TOP sg13_hv_pmos w=1u l=0.5u ng=1 $ charges G in about 3 ns
 XM5 X ON VHV VHV sg13_hv_pmos w=0.5u l=0.5u ng=1 $ logic node, minimum
 XM6 X ON BOT VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic node, minimum
-XM7 X G BOT VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ logic node, minimum
+XM7 X G BOT VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ weak, it fights XM5 until G has fallen
 
-* G reaches A + VHV, so its pull-down is cascoded to keep every VGS and VDS within VRECT.
-XM8 G VHV Y VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ empties G well inside the 25 ns gap
-XM9 Y ONB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ same as XM8
+* G reaches A + VHV, so its pull-down is cascoded. Y sits at VHV while the switch is
+* closed, which keeps XM8 within A of its gate, and falls slower than G as it opens.
+XM8 G VHV Y VSS sg13_hv_nmos w=4u l=0.6u ng=1 $ empties G well inside the 25 ns gap
+XM9 Y ONB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ weak, so Y never runs 3.3 V ahead of G
+XM12 Y ONB VHV VHV sg13_hv_pmos w=0.5u l=0.5u ng=1 $ holds Y at VHV while closed
 .ends mf_array_boot
 
 

@@ -1,4 +1,4 @@
-* mf_bias: beta-multiplier current reference with start-up kick
+* mf_bias: beta-multiplier current reference with current-sensing start-up
 .subckt mf_bias VDDA VSS IBIAS1 IBIAS2
 
 * Core, about 100 nA a branch, I = n VT ln(4) / R. At 25 nA/um the units sit in weak
@@ -19,13 +19,14 @@ XMC1 IBIAS1 VDDA C1 VSS sg13_hv_nmos w=4u l=0.6u ng=1 $ rated length, drain sees
 XMO2 C2 N1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=1 $ 1 unit, 50 nA
 XMC2 IBIAS2 VDDA C2 VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ same density as XMC1
 
-* Start-up: KICK follows the VDDA ramp through CK and pulls the PMOS gates down until the
-* core current discharges it. Once started, KICK sits at VSS and the branch carries no current.
-XCK KICK VDDA cap_cmim w=8u l=8u $ 96 fF, 12 nA of kick on a 10 us ramp
+* Start-up: the XMU stack holds KICK up while the core is at zero current, and XMS then
+* pulls the PMOS gates down. Once the core runs, N1 lifts and XMK sinks more than the stack
+* can source, so KICK sits near VSS and the branch carries only the stack's few nA.
+XMU1 U1 N1 VDDA VDDA sg13_hv_pmos w=0.3u l=50u ng=1 $ four long HV devices in series hold the leak to a few nA
+XMU2 U2 N1 U1 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 $ same as XMU1
+XMU3 U3 N1 U2 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 $ same as XMU1
+XMU4 KICK N1 U3 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 $ same as XMU1
+XMK KICK N1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=2 $ core mirror, 100 nA of pull-down against the stack
 XMS N2X KICK VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ pulls N2X low within a few us
-XMK KICK N1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ core mirror, outruns the CK charge
-
-* Wire load, CK bottom plate on VDDA
-CWCK VDDA VSS 6f
 
 .ends

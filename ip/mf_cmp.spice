@@ -68,12 +68,4 @@ XMI2P TRIMN2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XMI2N TRIMN2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XMI3P TRIMN3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XMI3N TRIMN3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-
-* wire loads
-* X and Y carry the routing of the regenerative loop through XM5 and XMF, 5 fF each. With 1 fF
-* the loop snapped within picoseconds and the whole-circuit run stopped on a time step too small.
-CWX X VSS 5f
-CWG G VSS 1f
-CWY Y VSS 5f
-CWO OUT VSS 5f
 .ends mf_cmp_half

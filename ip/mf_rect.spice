@@ -1,4 +1,4 @@
-* MATRIX-FLIP active rectifier with armed flip latches
+* MATRIX-FLIP active rectifier with armed flip latches and idle restart
 .subckt mf_rect VA VB VRECT VHV VDDA VSS IBIAS OUTA OUTB DONE RSTN FLIP_EN REQA REQB
 
 * pass devices
@@ -28,11 +28,9 @@ XMDBN BN OUTB VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum, gate on VHV
 XIA A AN VDDA VSS mf_rect_inv
 XIB B BN VDDA VSS mf_rect_inv
 
-* Arming goes through a slow inverter, so a latch arms only after its output
-* has been high for about 10 ns. The set gate then cannot fire on the turn-on
-* edge, even when the simulator overshoots A while the comparator switches.
-XIA2 AD A VDDA VSS mf_rect_slow
-XIB2 BD B VDDA VSS mf_rect_slow
+* arming blank, AD falls once A has been high for the blank
+XBKA AD A VDDA VSS mf_rect_blank
+XBKB BD B VDDA VSS mf_rect_blank
 
 * enable and clear
 XEN ENN RSTN FLIP_EN OVN VDDA VSS mf_rect_nand3
@@ -58,56 +56,90 @@ XQB QB CLR QBB VDDA VSS mf_rect_nor2
 XQBB QBB SETB QB VDDA VSS mf_rect_nor2
 XRQB REQB QBB VDDA VSS mf_rect_inv
 
-* Every latch node carries 60 fF or more. With only the few fF of its gates, a
-* long simulator step across a comparator edge can leave a latch in the wrong
-* state and set it on the turn-on edge.
-XLSA SETA VDDA VSS mf_rect_load
-XLSB SETB VDDA VSS mf_rect_load
-XLARA ARMA VDDA VSS mf_rect_load
-XLARAB ARMAB VDDA VSS mf_rect_load
-XLARB ARMB VDDA VSS mf_rect_load
-XLARBB ARMBB VDDA VSS mf_rect_load
-XLQA QA VDDA VSS mf_rect_load
-XLQAB QAB VDDA VSS mf_rect_load
-XLQB QB VDDA VSS mf_rect_load
-XLQBB QBB VDDA VSS mf_rect_load
-
 * either latch holds both pass devices off
 XBL RUNL QA QB VDDA VSS mf_rect_nor2
 XBLI STOPL RUNL VDDA VSS mf_rect_inv
 
-* up-shift of RUNL to VHV
-XMLS1 LSN RUNL VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ beats XMLS3 at 1.08 V
-XMLS2 RUN STOPL VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ beats XMLS4 at 1.08 V
-XMLS3 LSN RUN VHV VHV sg13_hv_pmos w=0.3u l=4u ng=1 $ long, weak keeper
-XMLS4 RUN LSN VHV VHV sg13_hv_pmos w=0.3u l=4u ng=1 $ long, weak keeper
+* Up-shift of RUNL to VHV. The pull-downs are LV devices under HV cascodes held at
+* VDDA, so an input edge dumps its charge into XL or XR and not into LSN or RUN. With
+* plain HV pull-downs and long keepers the released node dipped below VSS and put VHV
+* plus the dip across XMLS3.
+XMLS1 XL RUNL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ holds XL near VSS under the cascode current
+XMLS2 XR STOPL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ same as XMLS1
+XMLS5 LSN VDDA XL VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ overpowers XMLS3 with 1.08 V on its gate at 3.2 V VHV
+XMLS6 RUN VDDA XR VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ same as XMLS5
+XMLS3 LSN RUN VHV VHV sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum, little gate charge into LSN
+XMLS4 RUN LSN VHV VHV sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum, little gate charge into RUN
 
-* pass gate drivers
-XMGA1 GPA OUTA VHV VHV sg13_hv_pmos w=1u l=0.5u ng=1 $ pass gate in 10 ns
+* idle timer: which terminal is higher
+XMHAP HAN VA VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 $ long, low crowbar near 0.6 V
+XMHAN HAN VA VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ long, low crowbar near 0.6 V
+XMHBP HBN VB VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 $ long, low crowbar near 0.6 V
+XMHBN HBN VB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ long, low crowbar near 0.6 V
+XIHA HIGHA HAN VDDA VSS mf_rect_inv
+XIHB HIGHB HBN VDDA VSS mf_rect_inv
+
+* idle timer: count while enabled, with no request, no comparator on and no forcing
+XIDLE IDLE ENN REQA REQB VDDA VSS mf_rect_nor3
+XQUIET QUIET FORCE A B VDDA VSS mf_rect_nor3
+XTRS TRST IDLE QUIET VDDA VSS mf_rect_nand2
+XTIME TEXPN TRST VDDA VSS mf_rect_timer_idle
+
+* The side is latched when the timer fires, because forcing one terminal up lifts the
+* other through Cp for about 100 ns, until the cross-coupled pull-down catches it.
+XSFA SETFA TEXPN HAN HIGHB VDDA VSS mf_rect_nor3
+XSFB SETFB TEXPN HBN HIGHA VDDA VSS mf_rect_nor3
+XFA FA RSTF FAB VDDA VSS mf_rect_nor2
+XFAB FAB SETFA FA VDDA VSS mf_rect_nor2
+XFB FB RSTF FBB VDDA VSS mf_rect_nor2
+XFBB FBB SETFB FB VDDA VSS mf_rect_nor2
+XFN FORCEN FA FB VDDA VSS mf_rect_nor2
+XF FORCE FORCEN VDDA VSS mf_rect_inv
+
+* Forcing ends after about 1 us, at the first comparator turn-on, at a request,
+* or when the timer is disabled.
+XPTIME PEXPN FORCEN VDDA VSS mf_rect_timer_force
+XPEXP PEXP PEXPN VDDA VSS mf_rect_inv
+XSTOPF STOPFN PEXP A B VDDA VSS mf_rect_nor3
+XRSTF RSTF IDLE STOPFN VDDA VSS mf_rect_nand2
+
+* up-shifts of FA and FB to VHV, cascoded as for RUNL
+XMFA1 XFAL FA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ holds XFAL near VSS under the cascode current
+XMFA2 XFAR FAB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ same as XMFA1
+XMFA5 FAN VDDA XFAL VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ overpowers XMFA3 with 1.08 V on its gate at 3.2 V VHV
+XMFA6 FAH VDDA XFAR VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ same as XMFA5
+XMFA3 FAN FAH VHV VHV sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum, little gate charge into FAN
+XMFA4 FAH FAN VHV VHV sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum, little gate charge into FAH
+XMFB1 XFBL FB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ holds XFBL near VSS under the cascode current
+XMFB2 XFBR FBB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ same as XMFB1
+XMFB5 FBN VDDA XFBL VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ overpowers XMFB3 with 1.08 V on its gate at 3.2 V VHV
+XMFB6 FBH VDDA XFBR VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ same as XMFB5
+XMFB3 FBN FBH VHV VHV sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum, little gate charge into FBN
+XMFB4 FBH FBN VHV VHV sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum, little gate charge into FBH
+
+* Pass gate drivers. A pass device is on while its comparator or the idle timer
+* asks for it and RUN is high, so a set latch overrides the timer.
+XMGA1 GUA OUTA VHV VHV sg13_hv_pmos w=2u l=0.5u ng=1 $ pass gate in 10 ns through XMGA5
+XMGA5 GPA FAH GUA VHV sg13_hv_pmos w=2u l=0.5u ng=1 $ pass gate in 10 ns through XMGA1
 XMGA2 GPA RUN VHV VHV sg13_hv_pmos w=1u l=0.5u ng=1 $ pass gate in 10 ns
 XMGA3 GPA OUTA GSA VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ pass gate in 10 ns
-XMGA4 GSA RUN VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ pass gate in 10 ns
-XMGB1 GPB OUTB VHV VHV sg13_hv_pmos w=1u l=0.5u ng=1 $ pass gate in 10 ns
+XMGA6 GPA FAH GSA VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ pass gate in 10 ns
+XMGB1 GUB OUTB VHV VHV sg13_hv_pmos w=2u l=0.5u ng=1 $ pass gate in 10 ns through XMGB5
+XMGB5 GPB FBH GUB VHV sg13_hv_pmos w=2u l=0.5u ng=1 $ pass gate in 10 ns through XMGB1
 XMGB2 GPB RUN VHV VHV sg13_hv_pmos w=1u l=0.5u ng=1 $ pass gate in 10 ns
 XMGB3 GPB OUTB GSB VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ pass gate in 10 ns
-XMGB4 GSB RUN VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ pass gate in 10 ns
+XMGB6 GPB FBH GSB VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ pass gate in 10 ns
 
-* over-voltage sense, three diode drops above the 50 nA sink
-XMV1 V1 V1 VRECT VRECT sg13_hv_pmos w=0.4u l=4u ng=1 $ sets the 3.0 V trip
-XMV2 V2 V2 V1 V1 sg13_hv_pmos w=0.4u l=4u ng=1 $ sets the 3.0 V trip
-XMV3 IBIAS IBIAS V2 V2 sg13_hv_pmos w=0.4u l=4u ng=1 $ sets the 3.0 V trip
+* The pull-downs are enabled from RUNL through LV devices under HV cascodes held at VDDA.
+* An HV device gated by RUN kicked the floating GSA or GSB below VSS at each latch set,
+* which put VHV plus the dip across XMGA3 or XMGB3.
+XMGA4 XGA RUNL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate in 10 ns
+XMGA7 GSA VDDA XGA VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ pass gate in 10 ns with 1.08 V on its gate
+XMGB4 XGB RUNL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate in 10 ns
+XMGB7 GSB VDDA XGB VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ pass gate in 10 ns with 1.08 V on its gate
 
-* sense inverter, OVN low above the limit
-XMS1 OVN IBIAS SN VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ long, low crowbar
-XMS2 SN IBIAS VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ long, low crowbar
-XMS4 OVN IBIAS SP VDDA sg13_hv_pmos w=0.3u l=2u ng=1 $ long, low crowbar
-XMS5 SP IBIAS VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 $ long, low crowbar
-XIOV OV OVN VDDA VSS mf_rect_inv
-
-* Hysteresis: once tripped, a mirror of the top diode feeds part of the sink
-* current, so the stack drops less and VRECT must fall further to release.
-XMH1 HY V1 VRECT VRECT sg13_hv_pmos w=0.8u l=4u ng=1 $ 2:1 mirror of XMV1
-XMH2 HY OV IBIAS VSS sg13_hv_nmos w=0.8u l=0.6u ng=1 $ switch only
+* over-voltage detector, OVN low and OV high above 3.0 V
+XOVD VRECT VDDA VSS IBIAS OV OVN mf_rect_ovd
 
 * wire loads
 CWGA GPA VSS 5f
@@ -115,6 +147,8 @@ CWGB GPB VSS 5f
 CWRA REQA VSS 10f
 CWRB REQB VSS 10f
 CWRN RUN VSS 5f
+CWFA FAH VSS 5f
+CWFB FBH VSS 5f
 .ends mf_rect
 
 .subckt mf_rect_inv Y A VDD VSS
@@ -122,16 +156,38 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 $ 0.2 um against leakage
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 $ 0.2 um against leakage
 .ends mf_rect_inv
 
-.subckt mf_rect_load N VDD VSS
-XMN VSS N VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ gate cap, high state
-XMP VDD N VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ gate cap, low state
-.ends mf_rect_load
+* Y falls once A has been high for the blank. The weak NMOS discharges CB in
+* about 40 ns at typ, and the PMOS recharges it within a few ns when A falls.
+.subckt mf_rect_blank Y A VDD VSS
+XMP N A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ recharge within 3 ns
+XMN N A VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ sets the blank with CB
+XCB N VSS cap_cmim w=8.2u l=8.2u $ 100 fF, sets the blank with XMN
+XMP2 M N VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ long, low crowbar on the slow ramp
+XMN2 M N VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ long, low crowbar on the slow ramp
+XI Y M VDD VSS mf_rect_inv
+.ends mf_rect_blank
 
-.subckt mf_rect_slow Y A VDD VSS
-XMP Y A VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 $ weak, sets the arming delay
-XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ weak, sets the arming delay
-XMC VSS Y VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ gate as 50 fF load
-.ends mf_rect_slow
+* YN falls about 20 us after RST falls. The weak PMOS charges CT only while
+* the timer runs, so it draws no static current.
+.subckt mf_rect_timer_idle YN RST VDD VSS
+XMP T RST VDD VDD sg13_lv_pmos w=0.15u l=120u ng=1 $ about 40 nA, sets 20 us with CT
+XMN T RST VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 $ clears CT within 10 ns
+XCT T VSS cap_cmim w=36.5u l=36.5u $ 2 pF, sets 20 us with XMP
+XMP2 YN T VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 $ long, low crowbar on the slow ramp
+XMN2 YN T VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 $ long, low crowbar on the slow ramp
+.ends mf_rect_timer_idle
+
+* YN falls about 1 us after RST falls. The channel of XMP draws its charge partly from T
+* when RST falls and kicks T below VSS, and the clear kicks it above VDD. XMP is kept
+* short against a large CT, because with 120 um on 50 fF these kicks put 1.7 V across
+* XMP, XMP2 and XMN2 at 1.32 V.
+.subckt mf_rect_timer_force YN RST VDD VSS
+XMP T RST VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 $ about 100 nA, sets 1 us with CT
+XMN T RST VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 $ clears CT within 10 ns
+XCT T VSS cap_cmim w=11.6u l=11.6u $ 200 fF, sets 1 us with XMP
+XMP2 YN T VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 $ long, low crowbar on the slow ramp
+XMN2 YN T VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 $ long, low crowbar on the slow ramp
+.ends mf_rect_timer_force
 
 .subckt mf_rect_nor2 Y A B VDD VSS
 XMP1 P1 A VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 $ 0.2 um against leakage
@@ -157,3 +213,58 @@ XMN1 Y A N1 VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 $ 0.2 um against leakage
 XMN2 N1 B N2 VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 $ 0.2 um against leakage
 XMN3 N2 C VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 $ 0.2 um against leakage
 .ends mf_rect_nand3
+
+.subckt mf_rect_nand2 Y A B VDD VSS
+XMP1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 $ 0.2 um against leakage
+XMP2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 $ 0.2 um against leakage
+XMN1 Y A N1 VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 $ 0.2 um against leakage
+XMN2 N1 B VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 $ 0.2 um against leakage
+.ends mf_rect_nand2
+
+.subckt mf_rect_ovd VRECT VDDA VSS IBIAS OV OVN
+
+* divider, 75 MOhm of rhigh at 1360 Ohm/sq: TAP = 0.344 VRECT, cascode gate T2 = 0.70 VRECT
+XRD1 VRECT T2 VSS rhigh w=0.5u l=7580u b=0 $ 22.4 MOhm
+XRD2 T2 TAP VSS rhigh w=0.5u l=8994u b=0 $ 26.6 MOhm
+XRD3 TAP H VSS rhigh w=0.5u l=8693u b=0 $ 25.7 MOhm
+XRD4 H VSS VSS rhigh w=0.5u l=338.2u b=0 $ 1.0 MOhm, 70 mV of hysteresis once released by XMHY
+
+* The resistors carry more than a picofarad of their own to the substrate, which alone makes
+* the tap lag VRECT by tens of us. MIM capacitors in the inverse ratio make it frequency-flat.
+XCD1 VRECT T2 cap_cmim w=59.8u l=59.8u $ 5.4 pF, tuned with XCD2 for a flat ratio at both taps
+XCD2 T2 TAP cap_cmim w=44.3u l=44.3u $ 2.9 pF
+XCD3 TAP VSS cap_cmim w=38.3u l=38.3u $ 2.2 pF, the resistors' own capacitance makes up the rest
+CBD1 T2 VSS 27f $ MIM bottom plate, estimated wire load
+CBD2 TAP VSS 15f $ MIM bottom plate, estimated wire load
+
+* hysteresis: the segment is shorted while VRECT is below the trip
+XMHY H OVN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ 20 kOhm against 1.0 MOhm
+
+* Brokaw cell: Q1 and Q2 draw equal currents where TAP sits at about 1.04 V
+* Self-heating is off: at 16 nA a side the cells warm by far less than a millikelvin, and in the
+* whole circuit the model's thermal node received NaN and stopped the run.
+XQ1 K1 TAP E1 VSS npn13G2 Nx=1 selft=0 $ unit emitter
+XQ2 K2 TAP E2 VSS npn13G2 Nx=8 selft=0 $ 8 x Q1 for 54 mV of delta VBE
+XRB E2 E1 VSS rhigh w=0.5u l=1116u b=0 $ 3.3 MOhm, 16 nA a side at balance
+XRE E1 VSS VSS rhigh w=0.5u l=4768u b=0 $ 14.1 MOhm, sets the zero temperature drift
+
+* Cascodes keep the HBT collectors below their 1.6 V rating. T2 sits high enough that Q2
+* stays out of saturation down to 1.8 V, because a saturated Q2 lets Q1 win and flags
+* an over-voltage that is not there.
+XMN1 D1 T2 K1 VSS sg13_hv_nmos w=2u l=1u ng=1 $ wide for a low VGS, drain sees VRECT
+XMN2 D2 T2 K2 VSS sg13_hv_nmos w=2u l=1u ng=1 $ same as XMN1
+
+* mirror, D1 falls once Q1 outdraws Q2
+XMP1 D1 D2 VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1 $ long for a matched mirror
+XMP2 D2 D2 VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1 $ same as XMP1
+
+* XMCL holds D1 above about 0.9 V so that Q1 never saturates, because a saturated Q1
+* draws its base current from TAP and is slow to come back at the release.
+XMCL VRECT T2 D1 VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ floor for D1, off while D1 is high
+
+* output into the 50 nA sink, then down to VDDA
+XMP3 IBIAS D1 VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1 $ outruns the 50 nA sink once D1 falls
+XMDP OVN IBIAS VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum, gate on VRECT
+XMDN OVN IBIAS VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum, gate on VRECT
+XIOV OV OVN VDDA VSS mf_rect_inv
+.ends mf_rect_ovd

@@ -28,3 +28,23 @@ seq-tb: build/seq/mf_seq_tb.vvp
 	grep -q "^failures = 0$$" build/seq/mf_seq_tb.log
 	grep -q "^unknown_outputs = 0$$" build/seq/mf_seq_tb.log
 BUILD_TARGETS += seq
+
+# Capture sweep: a request swept across the clock gate's capture window at transistor level,
+# on this sequencer and on the first cut (tests/cases/mf_seq_first_cut.sv), which must fail it
+SEQ_FIRST := build/seq/first_cut
+
+.PHONY: seq-capture
+$(SEQ_FIRST)/mf_seq_gates.spice: tests/cases/mf_seq_first_cut.sv flow/mf_seq_synth.tcl flow/netlist_spice.py
+	@mkdir -p $(@D)
+	SEQ_RTL=$< SEQ_OUT=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/synth.log -c flow/mf_seq_synth.tcl
+	python3 flow/netlist_spice.py $(@D)/mf_seq_syn.json $(SEQ_KIT)/spice/sg13g2_stdcell.spice $@
+
+# The page is written before the verdict, so that a failing sweep is recorded too.
+seq-capture: build/seq/mf_seq_gates.spice $(SEQ_FIRST)/mf_seq_gates.spice
+	rm -f build/seq/capture.txt
+	python3 benches/seq_capture.py --label mf_seq --netlist build/seq/mf_seq_gates.spice \
+		--table build/seq/capture.txt
+	python3 benches/seq_capture.py --label first_cut --netlist $(SEQ_FIRST)/mf_seq_gates.spice \
+		--table build/seq/capture.txt
+	python3 benches/seq_capture.py --write-doc doc/seq_capture.rst --table build/seq/capture.txt
+	python3 benches/seq_capture.py --verdict --table build/seq/capture.txt

@@ -1,8 +1,8 @@
-// Flip sequencer. A request from the rectifier latch opens the clock gate, and we then walk
-// the seven switch phases, each held for `on` units of the 25 ns clock and followed by a
-// one-unit gap, before done pulses for one unit to clear the latch. Only the unit counter sees
-// every clock edge, while the step register runs on a second clock gate that opens for a
-// single edge at the end of each step.
+// Flip sequencer. A request from the rectifier latch opens the clock gate together with the busy
+// flag, and the first gated edge loads only the start flop of that side. From the next edge on we
+// walk the seven switch phases, each held for `on` units of the 25 ns clock and followed by a
+// one-unit gap, before done pulses for one unit to clear the latch. A runt first edge, from a
+// request that meets the clock edge, can only delay the start flop and so the flip by one unit.
 
 `timescale 1ns / 1ps
 
@@ -10,7 +10,7 @@ module mf_seq (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        speed,
-    input  logic        flip_en,
+    input  logic        flip_en,  // unused: a set latch is always served through to done
     input  logic        req_a,
     input  logic        req_b,
     output logic [10:0] ctrl,
@@ -28,23 +28,36 @@ module mf_seq (
     logic [2:0] unit;
     logic       flip_b;
     logic       fast;
+    logic       idle;
+    logic       start_a;
+    logic       start_b;
     logic       busy;
-    logic       start;
     logic       advance;
     logic       unit_clk;
     logic       step_clk;
 
-    assign busy = (step != IDLE);
-    assign start = (step == IDLE) && flip_en && (req_a || req_b);
+    assign idle = (step == IDLE);
+    assign busy = start_a || start_b || !idle;
 
     // Clock gates
     sg13g2_lgcp_1 unit_gate (.CLK(clk), .GATE(req_a | req_b | busy), .GCLK(unit_clk));
     sg13g2_lgcp_1 step_gate (.CLK(unit_clk), .GATE(advance), .GCLK(step_clk));
 
+    // Start flops, the only flops that see a raw request
+    always_ff @(posedge unit_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_a <= 1'b0;
+            start_b <= 1'b0;
+        end else begin
+            start_a <= idle && req_a;
+            start_b <= idle && req_b;
+        end
+    end
+
     // Step length
     always_comb begin
-        if (step == IDLE)
-            advance = start;
+        if (idle)
+            advance = start_a || start_b;
         else if (step[0] && step != DONE)
             advance = (unit == (fast ? 3'd3 : 3'd5));
         else
@@ -55,7 +68,7 @@ module mf_seq (
     always_ff @(posedge unit_clk or negedge rst_n) begin
         if (!rst_n)
             unit <= '0;
-        else if (advance)
+        else if (advance || idle)
             unit <= '0;
         else
             unit <= unit + 3'd1;
@@ -69,8 +82,8 @@ module mf_seq (
             fast <= 1'b0;
             done <= 1'b0;
         end else begin
-            if (step == IDLE) begin
-                flip_b <= !req_a;
+            if (idle) begin
+                flip_b <= start_b;
                 fast <= speed;
             end
             step <= step + 4'd1;
@@ -108,7 +121,7 @@ module mf_seq (
         for (int k = 0; k < 11; k++) begin
             logic [7:0] closed;
             closed = {1'b0, closed_in(k)};
-            if (step == IDLE || step == DONE)
+            if (idle || step == DONE)
                 lines_a[k] = 1'b0;
             else if (gap)
                 lines_a[k] = closed[phase - 3'd1] && closed[phase];

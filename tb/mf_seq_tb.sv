@@ -78,7 +78,7 @@ module mf_seq_tb;
         else
             req_a = 1'b1;
 
-        // Start within two clock periods
+        // Start within three clock periods, one of them for the start flop
         waited = 0;
         @(negedge clk);
         while (ctrl == '0 && waited < 3) begin
@@ -138,15 +138,22 @@ module mf_seq_tb;
         flip(1'b0, 1'b0, 12.5);
         flip(1'b1, 1'b0, 0.0);
 
-        // Disabled, a request must not start a flip.
+        // Requests across a clock edge in 1 ps steps
+        for (int step = -3; step <= 3; step++)
+            flip(step[0], 1'b1, 25.0 + 0.001 * step);
+
+        // A set latch is served whatever flip_en does.
         flip_en = 1'b0;
-        req_a = 1'b1;
-        repeat (20) begin
-            @(negedge clk);
-            if (ctrl !== '0 || done !== 1'b0)
-                fail("flip started with flip_en low");
-        end
-        req_a = 1'b0;
+        flip(1'b0, 1'b1, 5.0);
+        flip_en = 1'b1;
+
+        // flip_en falling between the request and the first gated edge
+        @(posedge clk);
+        #2 req_b = 1'b1;
+        #3 flip_en = 1'b0;
+        repeat (45) @(negedge clk);
+        if (req_b)
+            fail("flip with flip_en dropped before the first edge never ended");
         flip_en = 1'b1;
 
         // flip_en falling mid-flip still ends with done

@@ -5,7 +5,8 @@ import pytest
 from spice import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
-from flip_trim import RunError, corner_header, crossing, read_wrdata, trim_search  # noqa: E402
+from flip_trim import (RunError, corner_header, crossing, minimax_code, predicted_lags,  # noqa: E402
+                       ramp_windows, read_wrdata, trim_search, worst_lag)
 
 
 def ramp(start, stop, count=101):
@@ -82,3 +83,43 @@ def test_trim_header_keeps_process_and_seed():
     trimmed = corner_header(header, temp=27, vdd=1.2)
     assert "mos_ss_mismatch" in trimmed and "seed=7" in trimmed
     assert ".temp 27" in trimmed and ".param vdd=1.2" in trimmed and "1.08" not in trimmed
+
+
+def test_worst_lag_reads_an_early_edge_as_its_size():
+    assert worst_lag({"a_110k": 120.0, "b_110k": -339.0, "a_80k": 50.0, "b_80k": -10.0}) == 339.0
+
+
+@pytest.mark.parametrize("first, second", [(250.0, -260.0), (-260.0, 250.0)])
+def test_worst_lag_in_either_order(first, second):
+    assert worst_lag({"a": first, "b": second}) == 260.0
+    assert worst_lag({"b": second, "a": first}) == 260.0
+
+
+def test_worst_lag_of_no_edge_fails():
+    with pytest.raises(RunError):
+        worst_lag({})
+
+
+def test_predicted_lags_known_answer():
+    # 3.8 mV below VRECT at 38 mV/us is 100 ns early at the comparator, on top of 200 ns of chain
+    assert predicted_lags(-3.8, -3.8, -2.0, (200.0, 150.0)) == pytest.approx((300.0, 250.0))
+    # a code that moves the trip up by 7.6 mV moves the 80 kHz trip by the same 7.6 mV
+    assert predicted_lags(3.8, -3.8, -2.0, (200.0, 150.0)) == pytest.approx((100.0, -130.0))
+
+
+@pytest.mark.parametrize("lags", [{7: (120.0, -40.0), 8: (60.0, -100.0), 9: (0.0, -160.0)},
+                                  {9: (-40.0, 120.0), 8: (-100.0, 60.0), 7: (-160.0, 0.0)}])
+def test_minimax_code_takes_the_smaller_worse_error(lags):
+    assert minimax_code(lags) == 8
+
+
+def test_minimax_code_of_nothing_fails():
+    with pytest.raises(RunError):
+        minimax_code({})
+
+
+def test_ramp_windows_follow_each_slope():
+    windows = ramp_windows((38.0, 20.0))
+    assert windows[0][1] - windows[0][0] == pytest.approx(0.1 / 38.0 * 1e-3, rel=1e-9)
+    assert windows[1][1] - windows[1][0] == pytest.approx(0.1 / 20.0 * 1e-3, rel=1e-9)
+    assert windows[1][0] > windows[0][1]

@@ -1,0 +1,83 @@
+cmp_trim_cell: trip point of comparator A at trim codes 0, 8 and 15, mf_cmp alone
+
+* supplies, VRECT strapped to VHV
+VHVS vhvs 0 2.4
+RHV vhvs vhv 10
+CHV vhv 0 100p
+VDDA vdda 0 {vdd}
+
+* IBIAS sink: a kit mirror with an HV cascode, as the reference's output stage, from a 50 nA unit
+IREF vdda nref 50n
+XMR nref nref 0 0 sg13_lv_nmos w=2u l=4u ng=1
+XMO casc nref 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=4
+XMK ib casc_gate casc 0 sg13_hv_nmos w=4u l=0.6u ng=1
+RCG vdda casc_gate 1k
+
+* trim code of comparator A, B stays at 8
+.param code=8
+.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+VTA0 ta0p 0 {vdd*bit0}
+VTA1 ta1p 0 {vdd*bit1}
+VTA2 ta2p 0 {vdd*bit2}
+VTA3 ta3p 0 {vdd*bit3}
+RTA0 ta0p ta0 1k
+RTA1 ta1p ta1 1k
+RTA2 ta2p ta2 1k
+RTA3 ta3p ta3 1k
+VHI hi 0 {vdd}
+RTB3 hi tb3 1k
+
+* VA: slow ramp from +80 mV to -40 mV at 1 mV/us, VB held low
+VAS vas 0 PWL(0 2.48 5u 2.48 125u 2.36 128u 2.36)
+RAS vas va 100
+VBS vbs 0 0
+RBS vbs vb 10k
+
+XCMP va vb vhv vdda 0 ib ta0 ta1 ta2 ta3 0 0 0 tb3 outa outb mf_cmp
+
+* each output drives a pass-gate driver inverter on VHV and a down-shift inverter on VDDA
+XLAP gpa outa vhv vhv sg13_hv_pmos w=1u l=0.5u ng=1
+XLAN gpa outa 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+XDAP an outa vdda vdda sg13_hv_pmos w=0.3u l=0.5u ng=1
+XDAN an outa 0 0 sg13_hv_nmos w=0.3u l=0.6u ng=1
+XLBP gpb outb vhv vhv sg13_hv_pmos w=1u l=0.5u ng=1
+XLBN gpb outb 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+XDBP bn outb vdda vdda sg13_hv_pmos w=0.3u l=0.5u ng=1
+XDBN bn outb 0 0 sg13_hv_nmos w=0.3u l=0.6u ng=1
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(va) v(vhv) v(outa)
+
+* code 8, then the two end codes on the same mismatch draw
+tran 5n 128u 0 10n
+meas tran t_mid when v(outa)=1.2 fall=1 from=4u
+meas tran v_mid find v(va) at=t_mid
+meas tran r_mid find v(vhv) at=t_mid
+let d_mid = v_mid - r_mid
+set d_mid = "$&d_mid"
+
+alterparam code=0
+reset
+tran 5n 128u 0 10n
+meas tran t_low when v(outa)=1.2 fall=1 from=4u
+meas tran v_low find v(va) at=t_low
+meas tran r_low find v(vhv) at=t_low
+let d_low = v_low - r_low
+set d_low = "$&d_low"
+
+alterparam code=15
+reset
+tran 5n 128u 0 10n
+meas tran t_high when v(outa)=1.2 fall=1 from=4u
+meas tran v_high find v(va) at=t_high
+meas tran r_high find v(vhv) at=t_high
+let d_high = v_high - r_high
+set d_high = "$&d_high"
+
+.endc
+
+.include benches/trim_span.inc
+.end
