@@ -27,7 +27,7 @@ set xtrtol=7
 save v(vrect) v(va) v(vb) i(vhv_meter) v(xdut.done)
 save v(xdut.xarray.p1) v(xdut.xarray.p2) v(xdut.xarray.p3) v(xdut.xarray.p4)
 save v(xdut.xarray.m1) v(xdut.xarray.m2) v(xdut.xarray.m4)
-let t_probe = lead + flip_time + 0.3u
+let t_probe = lead + flip_time + 0.6u
 tran 2n $&t_probe 0 $&maxstep
 .endc
 .include {root}/benches/fcr_probe.inc

@@ -20,9 +20,7 @@
 .param va0={vr0} vb0=0
 .param rstn_low=1 rstn_high=2 flip_en_low=1 flip_en_high=2
 
-* Largest time step. A longer step carries a whole comparator, pass-gate or latch edge, which the
-* truncation check does not see on nodes of a few fF. 2 ns costs no more Newton iterations than
-* 2.5 ns, and make step-check halves it.
+* Largest time step, halved by make step-check
 .param maxstep=2n
 
 .csparam freq={freq}
@@ -95,6 +93,6 @@ Xdut va vb vrect vhv vdda vddd 0 clk rstn speed flip_en
 .ic v(xdut.xarray.xs10b.well)={cap3+cap2} v(xdut.xarray.xs10c.well)={cap3+cap1}
 
 * rshunt gives the floating flying-capacitor plates and bootstrap nodes a DC path (2.5 pA at most).
-* Gear integration, because after an edge inside one step the trapezoidal rule left ringing
-* capacitor currents from which Newton failed at every shorter step (timestep too small).
-.options rshunt=1e12 klu method=gear
+* A charge tolerance of 0.1 fC, because the default 10 fC is more than a whole logic node holds,
+* so the step control let latches of a few fF jump state inside one step (timestep too small).
+.options rshunt=1e12 klu chgtol=1e-16

@@ -48,7 +48,7 @@ Rflip_en flip_en_src flip_en 1k
 set num_threads=1
 save v(vdda) v(vddd) v(vrect) v(reqa) v(reqb) v(flip_en) v(xseq.clk_b) v(done) v(xrect.run)
 + v(xrect.gpa) v(xrect.gpb) v(xrect.a) v(xrect.b)
-tran 1n 1.3u 0 $&tmax
+tran 1n 1.8u 0 $&tmax
 let reqan = v(reqa)/v(vdda)
 let reqbn = v(reqb)/v(vdda)
 let flip_enn = v(flip_en)/v(vdda)

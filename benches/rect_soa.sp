@@ -1,7 +1,9 @@
 rect_soa: the rectifier block through a latch cycle and a forced conduction, VRECT from a bench supply at the over-voltage trip
 
 * VRECT and VHV come from bench supplies through 10 Ohm each. With vhv at 0 VHV takes the
-* VRECT supply's voltage, as when it is strapped to VRECT outside the IP.
+* VRECT supply's voltage, as when it is strapped to VRECT outside the IP. Above the trip the
+* over-voltage detector keeps the latches from setting, so the level shifters are taken to
+* their highest VHV with vhv set apart and VRECT below the trip (vrect=2.8 vhv=3.2).
 .param vrect=3.1 vhv=0 tmax=5n
 .param vhv_set={vhv > 0 ? vhv : vrect}
 .param freq=110k cp=80p
@@ -20,7 +22,7 @@ Rtrim vdda trim3 10k
 
 * blocks, comparators at trim code 8
 Xbias vdda 0 ibc ibr mf_bias
-Xcmp va vb vhv vdda 0 ibc 0 0 0 trim3 0 0 0 trim3 outa outb mf_cmp
+Xcmp va vb vrect vdda 0 ibc 0 0 0 trim3 0 0 0 trim3 outa outb mf_cmp
 Xrect va vb vrect vhv vdda 0 ibr outa outb done rstn flip_en reqa reqb mf_rect
 
 * Transducer, 2 V peak to peak open circuit. VA starts 0.3 V below VRECT with the current
@@ -28,13 +30,16 @@ Xrect va vb vrect vhv vdda 0 ibr outa outb done rstn flip_en reqa reqb mf_rect
 Ipiezo vb va sin(0 {ipk} {freq} 0 0 90)
 Cpiezo va vb {cp}
 
-* DONE follows a request by about 1 us. Cfeed lifts the delay node once DONE rises, so that
-* DONE stays high for a few hundred ns after the latch has cleared the request.
+* DONE follows a request by about 1 us, as a pulse of about 70 ns from a kit flop that
+* clears itself through Rwidth and Cwidth
 XOR req reqa reqb vdda 0 sg13g2_or2_1
 Rdelay req reqd 1.5meg
 Cdelay reqd 0 1p
-Cfeed done_src reqd 0.1p
-XBUF done_src reqd vdda 0 sg13g2_buf_1
+XCLK done_clk reqd vdda 0 sg13g2_buf_1
+XDONE done_src done_clk vdda clear_n vdda 0 sg13g2_dfrbpq_1
+Rwidth done_src wide 100k
+Cwidth wide 0 1p
+XWIDTH clear_n wide vdda 0 sg13g2_inv_1
 Rdone done_src done 10k
 
 * Latches start cleared. The idle timer starts at its end, so below the trip it fires at once
@@ -60,11 +65,11 @@ Rdone done_src done 10k
 .save v(xrect.trst) v(xrect.xara.p1) v(xrect.xara.p2) v(xrect.xarab.p1) v(xrect.xarb.p1) v(xrect.xarb.p2) v(xrect.xarbb.p1) v(xrect.xbka.m)
 .save v(xrect.xbka.n) v(xrect.xbkb.m) v(xrect.xbkb.n) v(xrect.xbl.p1) v(xrect.xcln.p1) v(xrect.xen.n1) v(xrect.xen.n2) v(xrect.xfa.p1)
 .save v(xrect.xfab.p1) v(xrect.xfal) v(xrect.xfar) v(xrect.xfb.p1) v(xrect.xfbb.p1) v(xrect.xfbl) v(xrect.xfbr) v(xrect.xfn.p1)
-.save v(xrect.xga) v(xrect.xgb) v(xrect.xidle.p1) v(xrect.xidle.p2) v(xrect.xl) v(xrect.xovd.d1) v(xrect.xovd.d2) v(xrect.xovd.h)
-.save v(xrect.xovd.k1) v(xrect.xovd.k2) v(xrect.xovd.t2) v(xrect.xptime.t) v(xrect.xqa.p1) v(xrect.xqab.p1) v(xrect.xqb.p1) v(xrect.xqbb.p1)
-.save v(xrect.xquiet.p1) v(xrect.xquiet.p2) v(xrect.xr) v(xrect.xrstf.n1) v(xrect.xsa.p1) v(xrect.xsa.p2) v(xrect.xsaa.p1) v(xrect.xsab.p1)
-.save v(xrect.xsb.p1) v(xrect.xsb.p2) v(xrect.xsfa.p1) v(xrect.xsfa.p2) v(xrect.xsfb.p1) v(xrect.xsfb.p2) v(xrect.xstopf.p1) v(xrect.xstopf.p2)
-.save v(xrect.xtime.t) v(xrect.xtrs.n1)
+.save v(xrect.xga) v(xrect.xgb) v(xrect.xidle.p1) v(xrect.xidle.p2) v(xrect.xl) v(xrect.xovd.hy) v(xrect.xovd.sn) v(xrect.xovd.sp)
+.save v(xrect.xovd.v1) v(xrect.xovd.v2) v(xrect.xptime.t) v(xrect.xqa.p1) v(xrect.xqab.p1) v(xrect.xqb.p1) v(xrect.xqbb.p1) v(xrect.xquiet.p1)
+.save v(xrect.xquiet.p2) v(xrect.xr) v(xrect.xrstf.n1) v(xrect.xsa.p1) v(xrect.xsa.p2) v(xrect.xsaa.p1) v(xrect.xsab.p1) v(xrect.xsb.p1)
+.save v(xrect.xsb.p2) v(xrect.xsfa.p1) v(xrect.xsfa.p2) v(xrect.xsfb.p1) v(xrect.xsfb.p2) v(xrect.xstopf.p1) v(xrect.xstopf.p2) v(xrect.xtime.t)
+.save v(xrect.xtrs.n1)
 
 .control
 set num_threads=1

@@ -31,8 +31,9 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - serious
      - RSTN and FLIP_EN reach mf_rect and stop the latches from setting. SPEED and FLIP_EN are sampled
        only while the sequencer is idle.
-     - Pending: the fcr_110k variant at slow_cold with RSTN and FLIP_EN pulses mid-flip, and the long
-       FLIP_EN = 0 case as a listed miss until the cold-start path exists.
+     - Record: make pulses (fcr_110k at slow_cold with RSTN and then FLIP_EN low for 2 us in mid-flip,
+       against the undisturbed run). Pending: the long FLIP_EN = 0 case until the cold-start path
+       exists.
    * - R3
      - Code 8 as zero trim gives 8 codes on one side and 7 on the other, so a 2.2 mV LSB reaches only
        15.4 mV on the short side. The systematic flip delay was 190 ns, not below 150 ns.
@@ -46,8 +47,9 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - serious
      - An over-voltage detector in mf_rect stops new flips above 3.0 V and lets them resume about
        0.1 V lower. Every sg13_hv device is drawn at its rated length.
-     - Built: the unit test that lists sg13_hv devices below their rated length. Pending: the load-open
-       run at 130 kHz, fast_hot.
+     - Built: the unit test that lists sg13_hv devices below their rated length, and the load-open run
+       fcr_open in CI at the highest trip (ss, 0 C, VDDA 1.32 V), from VRECT just under the trip to the
+       first flip after release. Pending: the full load-open run at 130 kHz at every corner.
    * - R5
      - At slow_cold and VRECT = 1.8 V a mid-rail switch was below threshold in both its NMOS and its
        floating-well PMOS, so the middle level did not settle.
@@ -69,9 +71,8 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - serious
      - The comparators take VRECT from VHV, which is metered. The level shifters take their low rail
        from VDDA, so it is metered too. The sequencer is metered by seq_power on the synthesized netlist.
-     - Built: fcr_110k_meter, a known answer of 1 uA more from VHV (goal meter_delta_uw, 2.4 uW within
-       5 %), and seq_power. The known-answer run still stops on a comparator turn-on edge (D4), so its
-       goal is pending.
+     - Built: the last cycle of fcr_110k draws 1 uA more from VHV, which the meter must read as 1 uA
+       times VRECT within 5 % at every corner (row meter_known_answer), and seq_power.
    * - R8
      - The overhead split did not close at 12 uW.
      - serious
@@ -83,10 +84,9 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - The free-running clock forces many steps a period, so long whole-circuit runs approach the time
        limit of a run.
      - moderate
-     - Runs of 6 cycles, one to settle and five to average, from the charge-balance operating point with
-       an effective flip efficiency of 0.60, which is where fcr_110k settled at typical once the overhead
-       drawn from VRECT is taken into account. A microsecond of the whole circuit was measured at about
-       12 s of CPU time (D2), so the bench time is 50 minutes.
+     - Each run flips once from the charge-balance guess, measures that corner's effective flip
+       efficiency, VHV current and capacitor voltages, and then runs three cycles from the operating
+       point they give (second review, S8 and S13).
      - Built: cpu_s printed by fcr_110k, fcr_80k and fcr_110k_meter, and the rows settled_110k and
        settled_80k, which hold VRECT to less than 1 % a cycle over the averaging window.
 
@@ -136,7 +136,132 @@ These were found while building and are kept here with the same weight as the re
        VRECT sagged to 1.9 V and the output power fell to 29 uW. The regenerative loop of the comparator
        had 1 fF and 0.5 fF on its two nodes and snapped within picoseconds.
      - serious
-     - The loop's nodes carry 5 fF of routing each, which let the failing 80 kHz case run through. Runs
-       at other corners still stop, and fast_hot still loses VRECT, so the rows stay pending with their
-       figures. The comparator's hysteresis at turn-on is the next thing to raise.
+     - The stops came from steps that carried a whole edge of the comparator, pass gate or latch. The
+       whole-circuit runs now use a charge tolerance of 0.1 fC and a 2 ns maximum step, and the drawn cell carries
+       its extracted wiring instead of the 5 fF estimates (second review, S7).
      - fcr_110k and fcr_80k at fast_hot (rows pout_110k, pout_80k, eta_flip, settled and flips).
+
+Second review
+-------------
+
+The first cut was read as netlists and whole-circuit waveforms, and the plan was read again against
+the specification. These findings come from that reading. *CI* means that a row of the sign-off
+covers the case, *record* that a make target runs it outside CI and writes its table into
+doc/records/, and *pending* that the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With VRECT held and Cp discharged, no terminal reaches VRECT, so no pass device conducts, no
+       latch arms and flipping never starts.
+     - serious
+     - An idle timer in mf_rect forces the pass device of the higher terminal after about 20 us
+       without a request, so the next peak conducts and arms the latch.
+     - CI: idle_timer at every corner (fire time, VDDA power), idle_restart at typ, and the
+       whole-circuit restart fcr_restart at typ (first flip within 40 us, terminals within
+       3.3 V). Record: make restart-starts (three starts at every corner). Pending: the start at
+       1.7 V on its own load when the higher terminal is falling.
+   * - S2
+     - A request that meets the clock edge gives the clock gate a runt first pulse that some flops
+       take and others miss.
+     - serious
+     - The first gated edge loads one start flop of the requesting side, and everything else is
+       enabled from it on the next edge, which adds one unit to the flip start.
+     - Record: make seq-capture (doc/seq_capture.rst), 15 points at 1.5 ps at slow_cold and
+       fast_hot on the synthesized netlist at transistor level. The new sequencer passes every
+       point; the first cut fails 6 and 8 of 15.
+   * - S3
+     - FLIP_EN falling between a request and the first gated edge left the latch set and both pass
+       devices off.
+     - serious
+     - FLIP_EN acts only at the latches' arm and set inputs, and the sequencer serves every request
+       through to DONE.
+     - CI: flipen_drop at typ (one DONE, latch cleared, both pass gates under comparator control).
+   * - S4
+     - A bootstrapped gate rises to about VHV above its node, and a check of VRECT and VGS alone
+       passes while VDS or VGD exceed 3.3 V.
+     - serious
+     - The project's own measurement (benches/soa.py) holds every sg13_hv device to 3.3 V across
+       each pair of terminals and every sg13_lv device to 1.65 V, and every whole-circuit run prints
+       it. The bootstrap path and the level shifter were reworked.
+     - CI: boot_switch at every corner with VHV at 3.15 V (rows boot_soa_hv, lsdrv_soa_hv,
+       lsdrv_soa_lv), and the load-open run fcr_open at ss, 0 C, 1.32 V (rows open_soa_hv,
+       open_soa_lv). Tests: tests/test_soa.py.
+   * - S5
+     - flip_trim printed a signed lag, so an early edge of any size passed, and one code trimmed at
+       110 kHz could leave the 80 kHz edge more than 300 ns early.
+     - serious
+     - lag_ns is the largest absolute error of the four edges. The trim measures the chain delay at
+       both frequencies and picks the code with the smaller worse error.
+     - CI: flip_start and flip_start_mismatch. Tests: tests/test_flip_trim.py.
+   * - S6
+     - The reference started only from a fast VDDA ramp.
+     - serious
+     - A start-up that senses the core current.
+     - CI: bias_start_slow and bias_start_zero at every corner.
+   * - S7
+     - A latch armed and set within one long step at a comparator's turn-on, and 60 to 95 fF of gate
+       loads had been added to steer the step control.
+     - serious
+     - The loads are gone, the arming blank is a sized 40 ns delay, and the set gate's arming input
+       sits next to VDDA, because charge shared from the set gate's stack set the latch at a turn-on
+       edge once the loads were gone. The whole-circuit runs use a charge tolerance of 0.1 fC and a 2 ns
+       maximum step.
+     - CI: rect_blank at every corner, and two flips a cycle in fcr_110k and fcr_80k. Record: make
+       step-check.
+   * - S8
+     - A whole-circuit run took 13 to 25 min of CPU, and the runs started far from each corner's
+       operating point.
+     - serious
+     - Each run measures one probe flip and starts from the operating point it gives at that
+       corner, then runs three cycles.
+     - CI: cpu_s of every whole-circuit run, and the CI time printed by .ci/run.
+   * - S9
+     - Vr/VRECT at DONE includes the transducer's charge during the flip, so charge balance with it
+       predicts too much power.
+     - moderate
+     - The benches print the charge and the effective efficiency.
+     - CI: dq_flip_pc and eta_eff of fcr_110k and fcr_80k. Tests: tests/test_fcr_measure.py.
+   * - S10
+     - The whole circuit at 130 kHz stopped with a time step too small.
+     - serious
+     - The same time-step fixes as S7.
+     - Record: make speed-ends.
+   * - S11
+     - The idle timer fired during an over-voltage hold and always forced A.
+     - serious
+     - The timer counts only with RSTN and FLIP_EN high and no over-voltage, forces the higher
+       terminal, and yields to a set latch.
+     - CI: idle_restart (the higher terminal is forced), fcr_open (no request during the hold).
+   * - S12
+     - The over-voltage trip moved from 2.72 to 3.24 V over corners and lost its hysteresis at ss,
+       0 C, and the boosted-gate cascode passed 3.3 V near VRECT = 2.6 V.
+     - serious
+     - The bootstrap holds its cascode node at VHV while closed. A ratio detector (rhigh divider
+       against an HBT Brokaw cell) held 2.99 to 3.00 V in its DC sweep but stopped every
+       whole-circuit run with Newton trouble in its HBTs, so the diode stack is back and the trip is
+       open.
+     - CI: boot_switch at every corner, ovd_sweep at every corner (rows ovd_trip and
+       ovd_hysteresis). Pending: the trip and hysteresis of the diode stack.
+   * - S13
+     - Averaging five cycles with the clock running costs more than the 8 min target.
+     - serious
+     - Three cycles from the corner's own operating point, long cases as make targets.
+     - CI: cpu_s. Record: the make targets of mk/whole.mk.
+   * - S14
+     - The eta_flip rows read Vr at DONE, which a shorter lag lowers with the same array.
+     - moderate
+     - The rows stay on Vr at DONE, and the benches print the effective figure beside it.
+     - Tests: tests/test_fcr_measure.py (a known flip charge).
+   * - S15
+     - The kit's Verilog clock gate has no timing window, so an RTL sweep can never show S2.
+     - moderate
+     - The sweep runs on the synthesized netlist at transistor level.
+     - Record: make seq-capture.

@@ -128,11 +128,30 @@ Co-simulation reversed in time
    With a charge tolerance of 1 fC the FLIP_EN bench stopped with "time reversal" from the Icarus
    interface, because a rejected step left Icarus 6 ps ahead of the analog time. 0.1 fC runs through.
 
+Up-shift released node below ground
+   The cross-coupled up-shifts of RUNL, FA and FB pulled down through HV NMOS driven from the 1.2 V
+   logic against 0.3/4 um keepers. At each edge the input's gate charge and the falling node kicked the
+   released node to -0.6 V, and XMFA3 saw 3.75 V at VRECT = 3.1 V (ss, 0 C, 1.32 V). The pull-downs are
+   now minimum LV NMOS under HV cascodes at VDDA with minimum PMOS, as in mf_lsdrv. The dip is below
+   55 mV and the shifters switch within 2 ns.
+
+Pass-gate pull-down kicked by RUN
+   Once RUN switched faster, the pull-downs gated by RUN kicked the floating GSA and GSB to -0.21 V at
+   each latch set, 3.41 V across XMGB3 at VHV = 3.2 V. RUNL now enables them through an LV NMOS under a
+   cascode at VDDA.
+
+Forcing timer node past the rails
+   The 0.15/120 um PMOS of the forcing timer dumped its channel charge on its 50 fF node, which went to
+   -0.59 V at the start and 1.80 V at the clear, 1.80 V across LV devices at VDDA = 1.32 V. With 50 um on
+   200 fF the node stays within -0.11 and 1.36 V.
+
 Over-voltage trip moved with the corner
-   Three diode drops and an inverter threshold tripped between 2.72 V (fast_hot) and 3.24 V (ss, 0 C,
-   1.32 V) and lost the hysteresis at ss, 0 C. The detector now compares a 75 MOhm rhigh divider of
-   VRECT against an HBT Brokaw cell and trips within 2.99 to 3.00 V at every corner and crossing, with
-   100 to 111 mV of hysteresis.
+   Three diode drops and an inverter threshold trip between 2.72 V (fast_hot) and 3.24 V (ss, 0 C,
+   1.32 V) and lose the hysteresis at ss, 0 C. A ratio detector was built, comparing a 75 MOhm rhigh
+   divider of VRECT against an HBT Brokaw cell. Its DC sweep tripped within 2.99 to 3.00 V at every
+   corner and crossing with 100 to 111 mV of hysteresis, but it could not run in the whole circuit
+   (see the last note of this group), so the diode stack is back and the case is open. The notes
+   that follow up to that one belong to the ratio detector.
 
 Divider tap lagged VRECT
    The rhigh resistors' own capacitance to substrate made the tap lag VRECT by 17 to 30 us. MIM
@@ -149,9 +168,12 @@ False over-voltage while VRECT ramps up
    on a ramp from 0 V. It only shows on a start from 0 V and is still open.
 
 HBT thermal node in the whole circuit
-   The first whole-circuit run with the new detector stopped after "The temperature limiting function
-   received NaN" from the npn13G2 self-heating network. The cells carry 16 nA, so self-heating is off
-   in both instances.
+   The first whole-circuit run with the ratio detector stopped after "The temperature limiting
+   function received NaN" from the npn13G2 self-heating network. With self-heating off in both cells
+   (16 nA a side), runs at typ and slow_cold stopped instead with Newton trouble in Q1, at 10.4 us,
+   23.9 us and 1.44 us. A gmin of 10 pS let one run past its stop but made the operating point fail at
+   typ. With no time left to find the cause in the cell, the detector went back to the diode stack,
+   whose whole-circuit runs had gone through at every corner.
 
 Reference and sequencer
 -----------------------
@@ -256,14 +278,30 @@ Simulator stop on the comparator's turn-on edge
 
 Every step at the maximum step
    With trtol at 7 and ngspice's charge tolerance of 10 fC, which is more than the whole charge of a
-   logic node, the truncation-error control never shortened a step, and every step of a whole-circuit
-   run was the 5 ns maximum. A step could then carry comparator A's whole turn-on together with its pass
-   gate and the latch (Y fell 1.4 V and the pass gate 2 V within one step), and from that point Newton
-   failed at every shorter step. Which run stopped changed with any small change (KLU against the sparse
-   solver, a new start time), so it looked random. The same run at typ stopped at 25.8 us with 5 ns and
-   ran through with 2.5 ns, giving 37.38 against 37.40 uW. Gear integration and a charge tolerance of
-   0.1 fC also ran through, at 2.3 and 2.4 times the CPU time, and 1 fC still stopped. The benches now
-   use 2.5 ns, and make step-check reruns them at 1.25 ns.
+   logic node, the truncation-error control hardly ever shortened a step, and nearly every step of a
+   whole-circuit run was the 5 ns maximum. A step could then carry comparator A's whole turn-on
+   together with its pass gate and latch (Y fell 1.4 V and the pass gate 2 V within one step), and
+   from that point Newton failed at every shorter step. Which run stopped changed with any small
+   change (KLU against the sparse solver, the clock's phase), so it looked random. With the first-cut
+   cells, 2 ns and Gear integration ran every case through. With the new latches and timer, whose
+   nodes hold a few fF and no added load, runs at 2 ns still stopped where two latches jumped to
+   their middle inside one step at a comparator edge (both forcing latches at 0.186 us at slow_cold).
+   A charge tolerance of 0.1 fC lets the step control see those nodes, and it ran that case through
+   at 1.5 times the Newton iterations of Gear at 2 ns. The benches use it with a 2 ns maximum step,
+   and make step-check reruns them at 1 ns.
+
+Latch set by charge sharing at a turn-on
+   Once the gate loads on the latch nodes were gone, the whole circuit at typ set latch B at
+   comparator B's turn-on, 43 ns after it, exactly when the latch armed. In the set gate's PMOS stack
+   the node below the comparator input had kept VDDA from the last conduction, and when the arming
+   input turned the middle device on, it shared that charge onto SETB, which flipped the small latch.
+   It showed at 2 ns and at 1 ns. The arming input now drives the PMOS next to VDDA, so the charged
+   node stays behind the comparator's device, and the same run flips cleanly.
+
+Probe too short for the drawn comparator
+   With the extracted cell the comparator takes 243 ns instead of 113 ns, and at 80 kHz, slow_cold the
+   probe ended before the capacitor voltages could be read 50 ns after DONE. The probe now runs 0.6 us
+   past the flip.
 
 The operating point of one corner
    The runs started every corner and frequency from one charge-balance point tuned to 110 kHz at typ,

@@ -38,11 +38,13 @@ XIR RSTNN RSTN VDDA VSS mf_rect_inv
 XCLN CLRN DONE RSTNN VDDA VSS mf_rect_nor2
 XCL CLR CLRN VDDA VSS mf_rect_inv
 
-* latch A
+* Latch A. The set gate's arming input drives the PMOS next to VDDA, because on the
+* comparator side the stack node kept VDDA from the last conduction and, shared onto SETA
+* when the latch armed, set the latch at a turn-on edge.
 XSAA SETARMA AD ENN VDDA VSS mf_rect_nor2
 XARA ARMA CLR ENN ARMAB VDDA VSS mf_rect_nor3
 XARAB ARMAB SETARMA ARMA VDDA VSS mf_rect_nor2
-XSA SETA A ARMAB ENN VDDA VSS mf_rect_nor3
+XSA SETA ARMAB A ENN VDDA VSS mf_rect_nor3
 XQA QA CLR QAB VDDA VSS mf_rect_nor2
 XQAB QAB SETA QA VDDA VSS mf_rect_nor2
 XRQA REQA QAB VDDA VSS mf_rect_inv
@@ -51,7 +53,7 @@ XRQA REQA QAB VDDA VSS mf_rect_inv
 XSAB SETARMB BD ENN VDDA VSS mf_rect_nor2
 XARB ARMB CLR ENN ARMBB VDDA VSS mf_rect_nor3
 XARBB ARMBB SETARMB ARMB VDDA VSS mf_rect_nor2
-XSB SETB B ARMBB ENN VDDA VSS mf_rect_nor3
+XSB SETB ARMBB B ENN VDDA VSS mf_rect_nor3
 XQB QB CLR QBB VDDA VSS mf_rect_nor2
 XQBB QBB SETB QB VDDA VSS mf_rect_nor2
 XRQB REQB QBB VDDA VSS mf_rect_inv
@@ -223,48 +225,20 @@ XMN2 N1 B VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 $ 0.2 um against leakage
 
 .subckt mf_rect_ovd VRECT VDDA VSS IBIAS OV OVN
 
-* divider, 75 MOhm of rhigh at 1360 Ohm/sq: TAP = 0.344 VRECT, cascode gate T2 = 0.70 VRECT
-XRD1 VRECT T2 VSS rhigh w=0.5u l=7580u b=0 $ 22.4 MOhm
-XRD2 T2 TAP VSS rhigh w=0.5u l=8994u b=0 $ 26.6 MOhm
-XRD3 TAP H VSS rhigh w=0.5u l=8693u b=0 $ 25.7 MOhm
-XRD4 H VSS VSS rhigh w=0.5u l=338.2u b=0 $ 1.0 MOhm, 70 mV of hysteresis once released by XMHY
+* sense, three diode drops above the 50 nA sink
+XMV1 V1 V1 VRECT VRECT sg13_hv_pmos w=0.4u l=4u ng=1 $ sets the 3.0 V trip
+XMV2 V2 V2 V1 V1 sg13_hv_pmos w=0.4u l=4u ng=1 $ sets the 3.0 V trip
+XMV3 IBIAS IBIAS V2 V2 sg13_hv_pmos w=0.4u l=4u ng=1 $ sets the 3.0 V trip
 
-* The resistors carry more than a picofarad of their own to the substrate, which alone makes
-* the tap lag VRECT by tens of us. MIM capacitors in the inverse ratio make it frequency-flat.
-XCD1 VRECT T2 cap_cmim w=59.8u l=59.8u $ 5.4 pF, tuned with XCD2 for a flat ratio at both taps
-XCD2 T2 TAP cap_cmim w=44.3u l=44.3u $ 2.9 pF
-XCD3 TAP VSS cap_cmim w=38.3u l=38.3u $ 2.2 pF, the resistors' own capacitance makes up the rest
-CBD1 T2 VSS 27f $ MIM bottom plate, estimated wire load
-CBD2 TAP VSS 15f $ MIM bottom plate, estimated wire load
-
-* hysteresis: the segment is shorted while VRECT is below the trip
-XMHY H OVN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ 20 kOhm against 1.0 MOhm
-
-* Brokaw cell: Q1 and Q2 draw equal currents where TAP sits at about 1.04 V
-* Self-heating is off: at 16 nA a side the cells warm by far less than a millikelvin, and in the
-* whole circuit the model's thermal node received NaN and stopped the run.
-XQ1 K1 TAP E1 VSS npn13G2 Nx=1 selft=0 $ unit emitter
-XQ2 K2 TAP E2 VSS npn13G2 Nx=8 selft=0 $ 8 x Q1 for 54 mV of delta VBE
-XRB E2 E1 VSS rhigh w=0.5u l=1116u b=0 $ 3.3 MOhm, 16 nA a side at balance
-XRE E1 VSS VSS rhigh w=0.5u l=4768u b=0 $ 14.1 MOhm, sets the zero temperature drift
-
-* Cascodes keep the HBT collectors below their 1.6 V rating. T2 sits high enough that Q2
-* stays out of saturation down to 1.8 V, because a saturated Q2 lets Q1 win and flags
-* an over-voltage that is not there.
-XMN1 D1 T2 K1 VSS sg13_hv_nmos w=2u l=1u ng=1 $ wide for a low VGS, drain sees VRECT
-XMN2 D2 T2 K2 VSS sg13_hv_nmos w=2u l=1u ng=1 $ same as XMN1
-
-* mirror, D1 falls once Q1 outdraws Q2
-XMP1 D1 D2 VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1 $ long for a matched mirror
-XMP2 D2 D2 VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1 $ same as XMP1
-
-* XMCL holds D1 above about 0.9 V so that Q1 never saturates, because a saturated Q1
-* draws its base current from TAP and is slow to come back at the release.
-XMCL VRECT T2 D1 VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ floor for D1, off while D1 is high
-
-* output into the 50 nA sink, then down to VDDA
-XMP3 IBIAS D1 VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1 $ outruns the 50 nA sink once D1 falls
-XMDP OVN IBIAS VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum, gate on VRECT
-XMDN OVN IBIAS VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum, gate on VRECT
+* sense inverter, OVN low above the limit
+XMS1 OVN IBIAS SN VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ long, low crowbar
+XMS2 SN IBIAS VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ long, low crowbar
+XMS4 OVN IBIAS SP VDDA sg13_hv_pmos w=0.3u l=2u ng=1 $ long, low crowbar
+XMS5 SP IBIAS VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 $ long, low crowbar
 XIOV OV OVN VDDA VSS mf_rect_inv
+
+* Hysteresis: once tripped, a mirror of the top diode feeds part of the sink
+* current, so the stack drops less and VRECT must fall further to release.
+XMH1 HY V1 VRECT VRECT sg13_hv_pmos w=0.8u l=4u ng=1 $ 2:1 mirror of XMV1
+XMH2 HY OV IBIAS VSS sg13_hv_nmos w=0.8u l=0.6u ng=1 $ switch only
 .ends mf_rect_ovd
