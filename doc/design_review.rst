@@ -210,7 +210,7 @@ doc/records/, and *pending* that the case stands in signoff/pending.
      - A latch armed and set within one long step at a comparator's turn-on, and 60 to 95 fF of gate
        loads had been added to steer the step control.
      - serious
-     - The loads are gone, the arming blank is a sized 40 ns delay, and the set gate's arming input
+     - The loads are gone, the arming blank is a sized delay of about 285 ns (tens of ns in the plan, but the drawn comparator settles for about 250 ns after its turn-on), and the set gate's arming input
        sits next to VDDA, because charge shared from the set gate's stack set the latch at a turn-on
        edge once the loads were gone. The whole-circuit runs use a charge tolerance of 0.1 fC and a 2 ns
        maximum step.

@@ -298,6 +298,14 @@ Latch set by charge sharing at a turn-on
    It showed at 2 ns and at 1 ns. The arming input now drives the PMOS next to VDDA, so the charged
    node stays behind the comparator's device, and the same run flips cleanly.
 
+Spurious flips with the drawn comparator
+   With the extracted comparator pair the whole circuit at typ flipped two and a half times a cycle:
+   about 1 us after each flip, as the rebuilt terminal reached VRECT and its comparator turned on, the
+   latch of that side set and a second flip started in mid-conduction. The drawn comparator takes
+   about 250 ns where the schematic took 113 ns, so the terminal overshoots VRECT further before the
+   pass device turns on, and the 40 ns arming blank ended inside that turn-on transient. The blank
+   capacitor is now 800 fF, for about 285 ns at typ.
+
 Probe too short for the drawn comparator
    With the extracted cell the comparator takes 243 ns instead of 113 ns, and at 80 kHz, slow_cold the
    probe ended before the capacitor voltages could be read 50 ns after DONE. The probe now runs 0.6 us

@@ -163,7 +163,7 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 $ 0.2 um against leakage
 .subckt mf_rect_blank Y A VDD VSS
 XMP N A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ recharge within 3 ns
 XMN N A VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ sets the blank with CB
-XCB N VSS cap_cmim w=8.2u l=8.2u $ 100 fF, sets the blank with XMN
+XCB N VSS cap_cmim w=23.1u l=23.1u $ 800 fF, a 340 ns blank with XMN, past the extracted comparator's 250 ns settling
 XMP2 M N VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ long, low crowbar on the slow ramp
 XMN2 M N VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ long, low crowbar on the slow ramp
 XI Y M VDD VSS mf_rect_inv

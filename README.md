@@ -22,21 +22,29 @@ the storage node rather than recharging the transducer's own 80 pF. From an 80 p
 The transducer is a current source in parallel with its own 80 pF. Between flips the IP is an active
 full bridge: a common-gate comparator on each terminal (mf_cmp) turns on its sg13_hv PMOS pass device
 while that terminal is above VRECT, and cross-coupled NMOS hold the other terminal at ground (mf_rect).
-When the current crosses zero, the conducting comparator turns off and sets an armed latch, which holds
-both pass devices off and requests a flip.
+A latch arms once its own pass device has conducted for a blank of about 300 ns, and when the current crosses
+zero the comparator turns off and sets it. The set latch holds both pass devices off and requests a
+flip.
 
-The sequencer (mf_seq, synthesized SystemVerilog on sg13g2_stdcell) then steps seven phases of 25 ns
-units of the 40 MHz bench clock, 4 units each at SPEED = 1 and 6 at SPEED = 0, with an empty unit between
-phases. It drives eleven switch lines through level shifters (mf_lsdrv) into the array (mf_array). The
-array stacks its four capacitors (C1, C2 = 240 pF, C3, C4 = 480 pF, x = 18) from ground in three ways,
-three in series, two in series and all in parallel, so that the high terminal steps down through three
-levels to ground, both terminals are shorted, and the low terminal steps up through the same levels. The
-charge taken from the transducer on the way down is given back on the way up, and the flip ends at
-Vr/VRECT = 0.708 with ideal switches. The clock is gated off between flips.
+The sequencer (mf_seq, synthesized SystemVerilog on sg13g2_stdcell) opens its clock gate on the
+request. The first gated edge loads a start flop only, so a request that meets a clock edge can at
+worst delay the flip by one unit. It then steps seven phases of 25 ns units of the 40 MHz bench clock,
+4 units each at SPEED = 1 and 6 at SPEED = 0, with an empty unit between phases. It drives eleven switch
+lines through level shifters (mf_lsdrv) into the array (mf_array). The array stacks its four capacitors
+(C1, C2 = 240 pF, C3, C4 = 480 pF, x = 18) from ground in three ways, three in series, two in series and
+all in parallel, so that the high terminal steps down through three levels to ground, both terminals
+are shorted, and the low terminal steps up through the same levels. The charge taken from the
+transducer on the way down is given back on the way up, and the flip ends at Vr/VRECT = 0.708 with
+ideal switches. DONE clears the latch, and the clock is gated off between flips.
 
-A beta-multiplier reference with start-up (mf_bias) feeds the comparators and the over-voltage detector,
-which stops new flips above 3.0 V. The trim DACs (4 bits each, code 8 is zero trim) null each
-comparator's offset.
+A beta-multiplier reference (mf_bias) with a start-up that senses its own current feeds the
+comparators and the over-voltage detector, which stops new flips near 3.0 V. An idle timer in mf_rect
+restarts flipping when no request has come for about 20 us with flipping enabled: it forces the pass
+device of the higher terminal on for about 1 us, so that the next peak conducts and arms a latch. The
+trim DACs (4 bits each, code 8 is zero trim) null each comparator's offset. The comparator pair is
+drawn (layout/mf_cmp.py), and every bench that holds it simulates the extracted cell.
+
+![mf_cmp layout](doc/mf_cmp_layout.png)
 
 ## Results
 
@@ -78,11 +86,14 @@ Two commands, from a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make` | builds everything (sequencer for co-simulation, synthesized sequencer netlist) and runs the whole circuit at the typical corner, printing its figures |
+| `make` | builds everything (sequencer for co-simulation, synthesized sequencer netlist, the comparator's GDS) and runs the whole circuit at 110 kHz at the typical corner, printing its figures with each row met or missed |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make step-check`, `make speed-ends`, `make restart-starts`, `make pulses` | whole-circuit cases too long for CI; each writes its table into doc/records/ |
+| `make seq-capture` | the request swept across the clock gate's capture window on the synthesized sequencer at transistor level (doc/seq_capture.rst) |
 
 The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45,
-Icarus Verilog, Yosys (with read_slang built in) and the IHP SG13G2 kit under `$PDK_ROOT`. The last line
+Icarus Verilog, Yosys (with read_slang built in), KLayout, Magic, netgen and the IHP SG13G2 kit under
+`$PDK_ROOT`; gdstk and pytest come from PyPI. The last line
 of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure
 is on the pending list (signoff/pending), which `make test` prints.
 
@@ -96,5 +107,6 @@ is on the pending list (signoff/pending), which `make test` prints.
 | sizing/ | the gm/ID and delay sweep and its generated tables |
 | flow/ | the synthesis script and the netlist conversion for the sequencer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the gdstk script that draws mf_cmp |
 | tests/ | unit tests, planted faults, test cases |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, recorded runs and the layout plot |
