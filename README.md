@@ -48,37 +48,55 @@ drawn (layout/mf_cmp.py), and every bench that holds it simulates the extracted 
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), simulated by `signoff run
-signoff/matrix_flip.toml` in the CI run of commit 13cb730, whose circuits and benches this revision keeps, and are the worst over the corners unless a corner is
-named. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff,
-1.32 V, 70 C, passives bcs). A row in *pending* is not met and stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/matrix_flip.toml` in a clean-clone CI run of commit
+7a39a1b, the circuits and benches of this revision. Every bench that holds mf_cmp simulates its
+extracted layout; every other block is its schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). A row marked *pending*
+is not met and stands in signoff/pending with its reason. "Stops" means that ngspice stopped with a
+time step too small, so the run gave no figure.
 
 | Row of the specification | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Output power, 110 kHz, fast speed (pout_110k) | at least 35 uW | 40.6 uW | run stops | 26.4 uW | met at typ (pout_110k_typ), pending elsewhere |
-| Output power, 80 kHz, slow speed (pout_80k) | at least 24 uW | run stops | 27.9 uW | 15.3 uW | pending |
-| Flipping efficiency Vr/VRECT, 110 kHz (eta_flip) | at least 0.62 | 0.738 | run stops | 0.739 | pending (no value at slow_cold) |
-| Flipping efficiency at typ (stretch) | at least 0.70 | 0.738 | | | met |
-| Comparator offset sigma, 30 samples (offset_sigma) | at most 4 mV | 1.56 mV | | | met |
-| Trim reach, shorter side (trim_span) | at least 16 mV | 19.6 mV | 17.0 mV | 23.9 mV | met |
-| Flip start after trim (flip_start) | at most 300 ns | 130 ns | 233 ns | 180 ns | met |
-| Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | -22 to 208 ns | | | met |
-| Reference start-up from a 10 us ramp (bias_startup) | at most 20 us | 8.0 us | 10.5 us | 7.8 us | met |
-| Overhead from VDDA and VHV, 110 kHz (overhead_analog) | | 5.8 uW | | | |
-| Sequencer from VDDD (seq_power) | | 4.35 uW | | | |
-| Overhead in all (goal overhead_uw) | at most 12 uW | 10.1 uW | | | met |
-| Model output power and MOPIR | | | | | pending, model not built |
-| Sequencer testbench, reset test, slack and routing | | | | | pending, not built |
+| Output power, 110 kHz, fast speed (pout_110k, pout_110k_typ) | at least 35 uW | stops at 35 us | 32.0 uW | 33.1 uW | pending |
+| Output power, 80 kHz, slow speed (pout_80k) | at least 24 uW | 19.2 uW | stops | 18.1 uW | pending |
+| Flipping efficiency Vr/VRECT at DONE, 110 kHz (eta_flip) | at least 0.62 | stops | 0.736 | 0.729 | pending at typ |
+| Effective flip efficiency, 110 kHz (printed) | | stops | 0.53 | 0.40 | |
+| Comparator offset sigma, 30 samples at typ, extracted (offset_sigma) | at most 4 mV | 2.07 mV | | | pending (sample 28 stopped after its trip point was read) |
+| Trim reach, shorter side (trim_span) | at least 16 mV | 19.8 mV | 17.2 mV | 24.1 mV | met |
+| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 154 ns | 256 ns | 71 ns | met |
+| Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | 57 to 182 ns on 15 samples | | | pending (5 samples gave no figure) |
+| Reference start-up from a 10 us ramp (bias_startup) | at most 20 us | 11.4 us | 10.6 us | 11.6 us | met |
+| Sequencer from VDDD (seq_power) | | 4.83 uW | | | |
+| Overhead in all (goal overhead_uw) | at most 12 uW | no figure | | | pending |
 
-The project's own rows: the phase table gives 0.708 with ideal switches (array_ideal, 0.7077 at every
-corner), and the array settles within 0.46 % at the end of every on-time through the real level
-shifters (array_phase, row array_settle). "Run stops" means that ngspice stopped with a time step too
-small on a comparator's turn-on edge, so the run gave no figure. At fast_hot the whole circuit loses
-VRECT, which is a design fault still open (the design review, finding D4).
+The whole circuit regressed against the first cut in this revision. With the drawn comparator, which
+takes 243 ns to decide where its schematic took 113 ns, and the new latch cells, the flips start about
+0.45 us after the current's zero crossing at trim code 8 and at some corners a second flip starts
+about 1 us after a flip. The same start from each corner's operating point on the first-cut cells
+gave 36.4 to 36.9 uW at 110 kHz and 25.3 to 25.4 uW at 80 kHz with two flips a cycle (schematic runs
+of this revision's benches, before the blocks changed).
 
-Vr/VRECT is taken when DONE rises at the end of the flip, so it includes the charge that the transducer
-current adds during the 875 ns of the flip. The array alone, stepped through the same phases from a
-standing current zero, gives 0.70 (array_phase).
+That CI run took 44 min of wall time on 8 cores. A whole-circuit run costs 20 to 25 min of CPU, so the
+whole CI is far over its budget of 120 min of CPU.
+
+The project's own rows, from the same run:
+
+| Row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| eta_ideal (array_ideal), phase table with ideal switches | 0.705 to 0.711 | 0.7077 | 0.7077 | 0.7077 |
+| array_settle (array_phase), worst node error at the end of its on-time | at most 1 % | 0.42 % | 0.44 % | 0.45 % |
+| bias_start_slow, start after a 1 ms ramp | at most 1020 us | 875 us | 893 us | 858 us |
+| bias_start_zero, start from zero current with VDDA up | at most 20 us | 1.0 us | 1.5 us | 0.41 us |
+| bias_power | at most 1 uW | 0.19 uW | 0.13 uW | 0.32 uW |
+| ovd_trip (ovd_sweep), over-voltage trip | 2.9 to 3.1 V | 2.96 V | 3.05 V | stops |
+| ovd_hysteresis | 50 to 150 mV | 86 mV | 37 mV | stops |
+| idle_timer_count, time to fire | 10 to 40 us | 20.0 us | 31.2 us | 14.9 us |
+| settled, flips, meter, restart and load-open rows | | see signoff/pending | | |
+
+The block rows of the latch (rect_blank, idle_restart, flipen_drop), the device-stress rows
+(boot_switch, rect_soa) and the comparator cell on its own (signoff/mf_cmp.toml: DRC clean, LVS
+match, trim span 20.5, 18.5 and 23.3 mV extracted) are met in the same run unless signoff/pending
+lists them.
 
 ## Use
 
