@@ -9,6 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from flip_trim import RunError, read_wrdata
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
@@ -27,10 +29,6 @@ LINES = 11
 # Lines closed in each phase of an A-flip, bit k for line k
 A_FLIP = {1: 0b110_0000_0110, 2: 0b011_0101_0110, 3: 0b000_1101_0110, 4: 0b000_1100_0011,
           5: 0b000_1110_1001, 6: 0b011_0110_1001, 7: 0b110_0000_1001}
-
-
-class RunError(RuntimeError):
-    pass
 
 
 # phase table
@@ -130,23 +128,6 @@ def check_flip(times, clock, lines, done, request, vdd, flip_b=False, on_units=F
                           f"want ctrl {wanted[0]:011b} done {wanted[1]}")
     return edges[first + start], start, errors
 
-
-def read_wrdata(path, columns):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2 * columns:
-            raise RunError(f"{path}: expected {2 * columns} columns, found {len(words)}")
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError as error:
-            raise RunError(f"{path}: {error}") from error
-        rows.append([numbers[0]] + numbers[1::2])
-    if len(rows) < 2:
-        raise RunError(f"{path} holds no waveform")
-    return [list(column) for column in zip(*rows)]
 
 
 # decks
