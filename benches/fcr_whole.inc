@@ -21,7 +21,7 @@
 .param rstn_low=1 rstn_high=2 flip_en_low=1 flip_en_high=2
 
 * Largest time step, halved by make step-check
-.param maxstep=2n
+.param maxstep=5n
 
 .csparam freq={freq}
 .csparam rload={rload}
@@ -93,6 +93,7 @@ Xdut va vb vrect vhv vdda vddd 0 clk rstn speed flip_en
 .ic v(xdut.xarray.xs10b.well)={cap3+cap2} v(xdut.xarray.xs10c.well)={cap3+cap1}
 
 * rshunt gives the floating flying-capacitor plates and bootstrap nodes a DC path (2.5 pA at most).
-* A charge tolerance of 0.1 fC, because the default 10 fC is more than a whole logic node holds,
-* so the step control let latches of a few fF jump state inside one step (timestep too small).
-.options rshunt=1e12 klu chgtol=1e-16
+* Gear integration, because with the trapezoidal rule latch A jumped to its set state inside one
+* 0.5 ns step with no set input, as it armed. A charge tolerance of 1 fC, because the default 10 fC
+* is more than a logic node holds, so the step control let latches jump inside one step.
+.options rshunt=1e12 klu method=gear chgtol=1e-15

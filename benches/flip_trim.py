@@ -20,7 +20,7 @@ TRIM_VDD = 1.2
 # comparator input slopes at the 110 and 80 kHz crossings (mV/us), about 1 kOhm of pass device
 SLOPE_110 = 38.0
 SLOPE_80 = 20.0
-TRIM_SPAN = 50e-3
+TRIM_SPAN = 70e-3
 LINE_LOAD = 60e-15
 EDGES = (("a", 110e3), ("b", 110e3), ("a", 80e3), ("b", 80e3))
 # each edge run starts this long before its crossing, with its pass device already conducting
@@ -237,7 +237,8 @@ Rrstn rstn_src rstn 10k
 Vspeed speed_src 0 {speed}
 Rspeed speed_src speed 10k
 .ic v(vrect)={vrect} v({high})={vrect + 0.05} v({low})=0
-.options rshunt=1e12 klu
+* Gear and a 1 fC charge tolerance, as the whole-circuit decks, so that no latch jumps inside a step
+.options rshunt=1e12 klu method=gear chgtol=1e-15
 .control
 set num_threads=1
 set xtrtol=7

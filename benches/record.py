@@ -152,7 +152,7 @@ def main(argv=None):
         results = list(pool.map(lambda job: run_job(job, out), args.jobs))
     columns = args.columns.split(",")
     text = [args.title, "=" * len(args.title), "",
-            f"Schematic runs of revision {revision()}, made on {datetime.date.today().isoformat()} by "
+            f"Runs of revision {revision()} (mf_cmp extracted, the other blocks schematic), made on {datetime.date.today().isoformat()} by "
             f"``{' '.join(['python3', 'benches/record.py'] + sys.argv[1:])}``.", "",
             table(results, columns), ""]
     failed = any(result["note"] or not result["figures"] for result in results)

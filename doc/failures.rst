@@ -247,6 +247,15 @@ Gain-stage stubs side by side
    The schematic's delay is 113 ns, because XM6 lifts Y with 160 nA and each fF on Y costs about
    7.5 ns.
 
+Flips a third of a microsecond late
+   With the drawn cell, the whole circuit at typ set latch A 335 ns after the current's zero crossing
+   and 168 ns after VA fell below VRECT, and the effective flip efficiency of the probe flip was 0.567.
+   The turn-off edge is the slow one: Y rises on the pull-up alone, and in the delay bench (input
+   falling at 50 mV/us) the drawn comparator took 197 ns against 43 ns on the schematic. Doubling
+   XM6 gave 100 ns. XM6 is now 3 um (about 480 nA while its terminal conducts, 0.25 uW more on
+   average), which gives 47 ns at typ, 88 ns at slow_cold and 8 ns at fast_hot, and moves the
+   untrimmed trip from 2.3 to 5.9 mV above VHV at 5 mV/us. The turn-on delay is unchanged.
+
 Whole circuit
 -------------
 
@@ -330,3 +339,15 @@ Clock edges set the cost of a run
    the sequencer's kit input buffer switches from rail to rail within one step at every clock edge.
    A 4 us run took 36.5 s with the clock and 19.6 s without it. The clock is the bench's, so it stays, and the runs
    are kept short instead.
+
+Latch set by the trapezoidal rule as it armed
+   At typ the probe flip started 545 ns before the current's zero crossing. Latch A set at 455 ns,
+   exactly as it armed, with SETA at 0 V throughout: QA went from 0 to 0.85 V inside one 0.53 ns
+   step. With the maximum step at 0.5 ns, or with Gear integration at 2 or 5 ns, the latch stayed
+   clear. The trapezoidal rule does not damp a regenerative pair, so the whole-circuit decks now use
+   Gear integration. Gear with ngspice's 10 fC charge tolerance still stopped with a time step too
+   small at 2 ns, where comparator A's slow turn-off edge passed through the set, quiet and stop
+   gates (whose PSP gate-resistance nodes hold a fraction of a fF), while 2.5 and 5 ns ran through.
+   Gear with 1 fC ran through at 2 and 5 ns, and at every setting tried (Gear at 0.1 and 1 fC and
+   2 and 5 ns, trapezoidal at 0.1 fC and 1 ns) the probe gave the same effective efficiency to 0.0001.
+   The decks use Gear, 1 fC and a 5 ns maximum step.

@@ -143,7 +143,53 @@ XMGB7 GSB VDDA XGB VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ pass gate in 10 ns with 1
 * over-voltage detector, OVN low and OV high above 3.0 V
 XOVD VRECT VDDA VSS IBIAS OV OVN mf_rect_ovd
 
-* wire loads
+* wire loads, 2 fF on each local logic net
+CWAN AN VSS 2f
+CWBN BN VSS 2f
+CWA A VSS 2f
+CWB B VSS 2f
+CWAD AD VSS 2f
+CWBD BD VSS 2f
+CWENN ENN VSS 2f
+CWRSTNN RSTNN VSS 2f
+CWCLRN CLRN VSS 2f
+CWCLR CLR VSS 2f
+CWSETARMA SETARMA VSS 2f
+CWARMA ARMA VSS 2f
+CWARMAB ARMAB VSS 2f
+CWSETA SETA VSS 2f
+CWQA QA VSS 2f
+CWQAB QAB VSS 2f
+CWSETARMB SETARMB VSS 2f
+CWARMB ARMB VSS 2f
+CWARMBB ARMBB VSS 2f
+CWSETB SETB VSS 2f
+CWQB QB VSS 2f
+CWQBB QBB VSS 2f
+CWRUNL RUNL VSS 2f
+CWSTOPL STOPL VSS 2f
+CWHAN HAN VSS 2f
+CWHBN HBN VSS 2f
+CWHIGHA HIGHA VSS 2f
+CWHIGHB HIGHB VSS 2f
+CWIDLE IDLE VSS 2f
+CWQUIET QUIET VSS 2f
+CWTRST TRST VSS 2f
+CWTEXPN TEXPN VSS 2f
+CWSETFA SETFA VSS 2f
+CWSETFB SETFB VSS 2f
+CWFA FA VSS 2f
+CWFAB FAB VSS 2f
+CWFB FB VSS 2f
+CWFBB FBB VSS 2f
+CWFORCEN FORCEN VSS 2f
+CWFORCE FORCE VSS 2f
+CWPEXPN PEXPN VSS 2f
+CWPEXP PEXP VSS 2f
+CWSTOPFN STOPFN VSS 2f
+CWRSTF RSTF VSS 2f
+
+* wire loads, longer routes
 CWGA GPA VSS 5f
 CWGB GPB VSS 5f
 CWRA REQA VSS 10f

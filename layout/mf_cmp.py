@@ -160,7 +160,7 @@ def half(prefix, vin, trim, out):
     input_side = island("phv", 4000, 2000, "VIN", "G", "X")
     reference = island("phv", 4000, 2000, "VHV", "G", "G")
     rows["hv_p"] = [dummy_p, input_side, input_side, reference, input_side, input_side, dummy_p,
-                    island("phv", 1000, 500, "VHV", "PB", "Y"),
+                    island("phv", 3000, 500, "VHV", "PB", "Y"),
                     island("phv", 300, 500, "VHV", "Y", "OUT"),
                     island("phv", 1000, 4000, "VHV", "P", "P"),
                     island("phv", 1000, 4000, "VHV", "P", "G")]
