@@ -46,13 +46,13 @@ Rflip_en flip_en_src flip_en 1k
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(vrect) v(reqa) v(reqb) v(flip_en) v(xseq.clk_b) v(done) v(xrect.run)
+save v(vdda) v(vddd) v(vrect) v(reqa) v(reqb) v(flip_en) v(clk) v(done) v(xrect.run)
 + v(xrect.gpa) v(xrect.gpb) v(xrect.a) v(xrect.b)
 tran 1n 1.8u 0 $&tmax
 let reqan = v(reqa)/v(vdda)
 let reqbn = v(reqb)/v(vdda)
 let flip_enn = v(flip_en)/v(vdda)
-let clkn = v(xseq.clk_b)/v(vddd)
+let clkn = v(clk)/v(vddd)
 let donen = v(done)/v(vddd)
 let runn = v(xrect.run)/v(vrect)
 let gpa = v(xrect.gpa)/v(vrect)

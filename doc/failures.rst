@@ -337,8 +337,11 @@ Co-simulation lost on a restarted transient
 Clock edges set the cost of a run
    A whole-circuit time point takes about 6 Newton iterations against 3.3 without the clock, because
    the sequencer's kit input buffer switches from rail to rail within one step at every clock edge.
-   A 4 us run took 36.5 s with the clock and 19.6 s without it. The clock is the bench's, so it stays, and the runs
-   are kept short instead.
+   A 4 us run took 36.5 s with the clock and 19.6 s without it. The clock is the bench's, so it
+   stays, but the co-simulation wrapper no longer buffers it: the pin carries the 4.9 fF of the clock
+   gate that it drives and feeds the bridge directly. The first 0.6 us of the 80 kHz probe at typ
+   then took 331 accepted steps and 20.8 s instead of 666 and 56.8 s. seq_power still simulates the
+   clock path at transistor level.
 
 Latch set by the trapezoidal rule as it armed
    At typ the probe flip started 545 ns before the current's zero crossing. Latch A set at 455 ns,
@@ -351,3 +354,11 @@ Latch set by the trapezoidal rule as it armed
    Gear with 1 fC ran through at 2 and 5 ns, and at every setting tried (Gear at 0.1 and 1 fC and
    2 and 5 ns, trapezoidal at 0.1 fC and 1 ns) the probe gave the same effective efficiency to 0.0001.
    The decks use Gear, 1 fC and a 5 ns maximum step.
+
+Latch set as it armed, with Gear
+   At 80 kHz, typ, the probe flip still started as latch A armed (ARMA and QA both rose inside one
+   0.4 ns step, SETA at 0 V), with Gear at 1 fC and 5 ns, and at 2.5 ns too. A node of a few fF can
+   jump inside one step while its estimated charge error stays under the tolerance. The latch and
+   logic nets of mf_rect had no wire load at all, though every schematic must carry its estimated
+   wire loads. With 2 fF on each of them the latch stays clear (as it did with trtol 1, or with a
+   0.1 fC charge tolerance, at 1.6 to 3 times the steps).

@@ -144,50 +144,50 @@ XMGB7 GSB VDDA XGB VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ pass gate in 10 ns with 1
 XOVD VRECT VDDA VSS IBIAS OV OVN mf_rect_ovd
 
 * wire loads, 2 fF on each local logic net
-CWAN AN VSS 2f
-CWBN BN VSS 2f
-CWA A VSS 2f
-CWB B VSS 2f
-CWAD AD VSS 2f
-CWBD BD VSS 2f
-CWENN ENN VSS 2f
-CWRSTNN RSTNN VSS 2f
-CWCLRN CLRN VSS 2f
-CWCLR CLR VSS 2f
-CWSETARMA SETARMA VSS 2f
-CWARMA ARMA VSS 2f
-CWARMAB ARMAB VSS 2f
-CWSETA SETA VSS 2f
-CWQA QA VSS 2f
-CWQAB QAB VSS 2f
-CWSETARMB SETARMB VSS 2f
-CWARMB ARMB VSS 2f
-CWARMBB ARMBB VSS 2f
-CWSETB SETB VSS 2f
-CWQB QB VSS 2f
-CWQBB QBB VSS 2f
-CWRUNL RUNL VSS 2f
-CWSTOPL STOPL VSS 2f
-CWHAN HAN VSS 2f
-CWHBN HBN VSS 2f
-CWHIGHA HIGHA VSS 2f
-CWHIGHB HIGHB VSS 2f
-CWIDLE IDLE VSS 2f
-CWQUIET QUIET VSS 2f
-CWTRST TRST VSS 2f
-CWTEXPN TEXPN VSS 2f
-CWSETFA SETFA VSS 2f
-CWSETFB SETFB VSS 2f
-CWFA FA VSS 2f
-CWFAB FAB VSS 2f
-CWFB FB VSS 2f
-CWFBB FBB VSS 2f
-CWFORCEN FORCEN VSS 2f
-CWFORCE FORCE VSS 2f
-CWPEXPN PEXPN VSS 2f
-CWPEXP PEXP VSS 2f
-CWSTOPFN STOPFN VSS 2f
-CWRSTF RSTF VSS 2f
+CLAN AN VSS 2f
+CLBN BN VSS 2f
+CLA A VSS 2f
+CLB B VSS 2f
+CLAD AD VSS 2f
+CLBD BD VSS 2f
+CLENN ENN VSS 2f
+CLRSTNN RSTNN VSS 2f
+CLCLRN CLRN VSS 2f
+CLCLR CLR VSS 2f
+CLSETARMA SETARMA VSS 2f
+CLARMA ARMA VSS 2f
+CLARMAB ARMAB VSS 2f
+CLSETA SETA VSS 2f
+CLQA QA VSS 2f
+CLQAB QAB VSS 2f
+CLSETARMB SETARMB VSS 2f
+CLARMB ARMB VSS 2f
+CLARMBB ARMBB VSS 2f
+CLSETB SETB VSS 2f
+CLQB QB VSS 2f
+CLQBB QBB VSS 2f
+CLRUNL RUNL VSS 2f
+CLSTOPL STOPL VSS 2f
+CLHAN HAN VSS 2f
+CLHBN HBN VSS 2f
+CLHIGHA HIGHA VSS 2f
+CLHIGHB HIGHB VSS 2f
+CLIDLE IDLE VSS 2f
+CLQUIET QUIET VSS 2f
+CLTRST TRST VSS 2f
+CLTEXPN TEXPN VSS 2f
+CLSETFA SETFA VSS 2f
+CLSETFB SETFB VSS 2f
+CLFA FA VSS 2f
+CLFAB FAB VSS 2f
+CLFB FB VSS 2f
+CLFBB FBB VSS 2f
+CLFORCEN FORCEN VSS 2f
+CLFORCE FORCE VSS 2f
+CLPEXPN PEXPN VSS 2f
+CLPEXP PEXP VSS 2f
+CLSTOPFN STOPFN VSS 2f
+CLRSTF RSTF VSS 2f
 
 * wire loads, longer routes
 CWGA GPA VSS 5f

@@ -10,8 +10,12 @@
 .model mf_seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model mf_seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 
+* The clock pin drives only the clock gate, whose input the kit's typical liberty gives as 4.9 fF.
+* It has no kit buffer here, because a buffer switching at every 40 MHz edge made a whole-circuit run
+* 2.7 times as long. seq_power simulates the clock path at transistor level.
+CCLK CLK VSS 5f
+
 * Input buffers
-XBCLK clk_b CLK VDDD VSS sg13g2_buf_1
 XBRSTN rstn_b RSTN VDDD VSS sg13g2_buf_1
 XBSPEED speed_b SPEED VDDD VSS sg13g2_buf_1
 XBFLIP_EN flip_en_b FLIP_EN VDDD VSS sg13g2_buf_1
@@ -19,7 +23,7 @@ XBREQA reqa_b REQA VDDD VSS sg13g2_buf_1
 XBREQB reqb_b REQB VDDD VSS sg13g2_buf_1
 
 * Verilog ports in declaration order, ctrl most significant bit first
-AIN [clk_b rstn_b speed_b flip_en_b reqa_b reqb_b] [d_clk d_rstn d_speed d_flip_en d_reqa d_reqb] mf_seq_in
+AIN [CLK rstn_b speed_b flip_en_b reqa_b reqb_b] [d_clk d_rstn d_speed d_flip_en d_reqa d_reqb] mf_seq_in
 ARTL [d_clk d_rstn d_speed d_flip_en d_reqa d_reqb]
 + [d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done] mf_seq_rtl
 AOUT [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_c10 d_done]
