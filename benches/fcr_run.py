@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import soa
+from spiceinit import write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -188,10 +189,7 @@ def main(argv=None):
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(vvp)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi}/{name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
-        + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    write_spiceinit(folder, ROOT)
     probe_figures, start = {}, None
     try:
         title, params = bench_text(args.bench)

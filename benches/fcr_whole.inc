@@ -21,7 +21,7 @@
 .param rstn_low=1 rstn_high=2 flip_en_low=1 flip_en_high=2
 
 * Largest time step, halved by make step-check
-.param maxstep=5n
+.param maxstep=2n
 
 .csparam freq={freq}
 .csparam rload={rload}
@@ -94,6 +94,7 @@ Xdut va vb vrect vhv vdda vddd 0 clk rstn speed flip_en
 
 * rshunt gives the floating flying-capacitor plates and bootstrap nodes a DC path (2.5 pA at most).
 * Gear integration, because with the trapezoidal rule latch A jumped to its set state inside one
-* 0.5 ns step with no set input, as it armed. A charge tolerance of 1 fC, because the default 10 fC
-* is more than a logic node holds, so the step control let latches jump inside one step.
-.options rshunt=1e12 klu method=gear chgtol=1e-15
+* 0.5 ns step with no set input, as it armed. A charge tolerance of 0.1 fC, because a latch node holds
+* a few fC and trtol 7 scales the tolerance, so with 1 fC the arm and request latches could both jump
+* inside one step and the step was accepted.
+.options rshunt=1e12 klu method=gear chgtol=1e-16

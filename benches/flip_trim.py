@@ -9,6 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from spiceinit import write_spiceinit
+
 ROOT = Path(__file__).resolve().parents[1]
 
 CP = 80e-12
@@ -237,8 +239,8 @@ Rrstn rstn_src rstn 10k
 Vspeed speed_src 0 {speed}
 Rspeed speed_src speed 10k
 .ic v(vrect)={vrect} v({high})={vrect + 0.05} v({low})=0
-* Gear and a 1 fC charge tolerance, as the whole-circuit decks, so that no latch jumps inside a step
-.options rshunt=1e12 klu method=gear chgtol=1e-15
+* Gear and a 0.1 fC charge tolerance, as the whole-circuit decks, so that no latch jumps inside a step
+.options rshunt=1e12 klu method=gear chgtol=1e-16
 .control
 set num_threads=1
 set xtrtol=7
@@ -271,9 +273,7 @@ def main():
     if not vvp.is_file():
         print(f"flip_trim: {vvp} is not built", file=sys.stderr)
         return 1
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi}/{name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    write_spiceinit(folder)
     # d_cosim lowers the case of its path, so the compiled sequencer is reached through a lower-case copy
     scratch = Path(tempfile.mkdtemp(prefix="flip_trim_", dir="/tmp"))
     shutil.copy(vvp, scratch / "mf_seq.vvp")

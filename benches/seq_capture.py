@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from flip_trim import RunError, read_wrdata
+from spiceinit import write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -202,9 +203,7 @@ wrdata wave.txt v(clk) {saved} v(done) v(reqa)
 
 def run_point(folder, header, netlist, vdd, set_time, max_step):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {KIT}/libs.tech/ngspice/osdi/{name}\n"
-        for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    write_spiceinit(folder)
     stop = TARGET_EDGE + (CHECKED_UNITS + 3) * PERIOD + 21e-9
     (folder / "point.sp").write_text(deck(header, netlist, set_time, stop, max_step))
     result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,

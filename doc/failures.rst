@@ -353,12 +353,24 @@ Latch set by the trapezoidal rule as it armed
    gates (whose PSP gate-resistance nodes hold a fraction of a fF), while 2.5 and 5 ns ran through.
    Gear with 1 fC ran through at 2 and 5 ns, and at every setting tried (Gear at 0.1 and 1 fC and
    2 and 5 ns, trapezoidal at 0.1 fC and 1 ns) the probe gave the same effective efficiency to 0.0001.
-   The decks use Gear, 1 fC and a 5 ns maximum step.
+   The decks use Gear.
 
 Latch set as it armed, with Gear
    At 80 kHz, typ, the probe flip still started as latch A armed (ARMA and QA both rose inside one
    0.4 ns step, SETA at 0 V), with Gear at 1 fC and 5 ns, and at 2.5 ns too. A node of a few fF can
    jump inside one step while its estimated charge error stays under the tolerance. The latch and
    logic nets of mf_rect had no wire load at all, though every schematic must carry its estimated
-   wire loads. With 2 fF on each of them the latch stays clear (as it did with trtol 1, or with a
-   0.1 fC charge tolerance, at 1.6 to 3 times the steps).
+   wire loads. They now carry 2 fF each. With them the 5 ns run still stopped with a time step too
+   small at the arming, and with every node saved it ran on with ARMA set 5 ns before SETARMA rose.
+   A 1 ns maximum step, trtol 1, a 0.1 fC charge tolerance or reltol 1e-4 each kept the latch clear,
+   and the 1 ns step cost least (29 s for the first 0.6 us against 39 to 51 s). Over the whole probe
+   2 ns cost least (143 s at 110 kHz against 171 s at 1 ns and 168 s at 5 ns, where 937 of 3368
+   steps were rejected), and 1, 2 and 5 ns gave the same effective efficiency to 0.0003. The decks
+   use a 2 ns maximum step, and make step-check reruns them at 1 ns.
+
+Both latches jumped at 80 kHz, fast_hot
+   With Gear, 1 fC and 5 ns, the 80 kHz run at fast_hot started a B flip 2.7 us after an A flip:
+   ARMB and QB both rose inside one 0.7 ns step while SETARMB and SETB stayed at 0 V, and VRECT fell
+   from 1.81 to 1.65 V, so the run missed the 1 % rule (8.8 %). The jump of a few fC on a latch node
+   stayed inside the step's error tolerance, which is trtol (7) times the charge tolerance. The decks
+   now use a 0.1 fC charge tolerance with the 2 ns step.

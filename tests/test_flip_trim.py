@@ -120,6 +120,6 @@ def test_minimax_code_of_nothing_fails():
 
 def test_ramp_windows_follow_each_slope():
     windows = ramp_windows((38.0, 20.0))
-    assert windows[0][1] - windows[0][0] == pytest.approx(0.1 / 38.0 * 1e-3, rel=1e-9)
-    assert windows[1][1] - windows[1][0] == pytest.approx(0.1 / 20.0 * 1e-3, rel=1e-9)
+    assert windows[0][1] - windows[0][0] == pytest.approx(0.14 / 38.0 * 1e-3, rel=1e-9)
+    assert windows[1][1] - windows[1][0] == pytest.approx(0.14 / 20.0 * 1e-3, rel=1e-9)
     assert windows[1][0] > windows[0][1]
