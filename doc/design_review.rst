@@ -212,8 +212,10 @@ doc/records/, and *pending* that the case stands in signoff/pending.
      - serious
      - The loads are gone, the arming blank is a sized delay of about 285 ns (tens of ns in the plan, but the drawn comparator settles for about 250 ns after its turn-on), and the set gate's arming input
        sits next to VDDA, because charge shared from the set gate's stack set the latch at a turn-on
-       edge once the loads were gone. The whole-circuit runs use a charge tolerance of 0.1 fC and a 2 ns
-       maximum step.
+       edge once the loads were gone. Every logic net of mf_rect carries 2 fF of estimated wiring.
+       The whole-circuit runs use Gear integration, a charge tolerance of 0.1 fC and a 2 ns maximum
+       step, because with the trapezoidal rule, or with 1 fC, latches still jumped inside one step
+       as they armed.
      - CI: rect_blank at every corner, and two flips a cycle in fcr_110k and fcr_80k. Record: make
        step-check.
    * - S8
@@ -221,7 +223,9 @@ doc/records/, and *pending* that the case stands in signoff/pending.
        operating point.
      - serious
      - Each run measures one probe flip and starts from the operating point it gives at that
-       corner, then runs three cycles.
+       corner, then runs three cycles. The sequencer's clock pin feeds the co-simulation bridge
+       with the clock gate's 4.9 fF as its load, without a kit buffer that switched at every edge
+       (2.7 times faster). A run still takes about 20 min of CPU, over the 8 min target.
      - CI: cpu_s of every whole-circuit run, and the CI time printed by .ci/run.
    * - S9
      - Vr/VRECT at DONE includes the transducer's charge during the flip, so charge balance with it

@@ -25,3 +25,11 @@ pulses: build
 	$(RECORD) doc/records/pulses.rst "Control pulses in mid-flip" \
 	  fcr_110k:slow_cold:cycles=5 fcr_110k:slow_cold:cycles=5,rstn_low=5.9u,rstn_high=7.9u \
 	  fcr_110k:slow_cold:cycles=5,flip_en_low=5.9u,flip_en_high=7.9u
+
+.PHONY: crossings
+crossings: build
+	@echo "Each block's shortest bench at slow process and 70 C, and at fast process, 70 C and 1.08 V: about 40 min of CPU"
+	$(RECORD) --columns span_mv,blank_min_ns,set_delay_max_ns,requests,t_start_us,err_max_pct,soa_hv_v,drv_hv_v,drv_lv_v,trip_v,hyst_mv,p_uw \
+	  doc/records/crossings.rst "Block benches at the crossings of the ranges" \
+	  $(foreach bench,cmp_trim rect_blank bias_start array_phase boot_switch ovd_sweep seq_power,\
+	    $(bench):slow_cold:temp=70 $(bench):fast_hot:vdd=1.08)
