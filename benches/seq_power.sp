@@ -77,50 +77,8 @@ CRDONE r_done 0 5f
 
 .control
 run
-
-* Power over one period, and between the flips
-let power = -v(vddq) * i(vddq)
-let t_end = tstart + tper
-let t_idle_from = tflip_a + 1.5u
-let t_idle_to = tflip_b - 0.2u
-meas tran p_period avg power from=$&tstart to=$&t_end
-meas tran p_idle avg power from=$&t_idle_from to=$&t_idle_to
-meas tran t_done_a when v(done)=0.6 rise=1
-meas tran t_done_b when v(done)=0.6 rise=2
-
-* Gates against RTL: time in which either side holds the other level
-let dev0 = abs(v(g0) - v(r0))
-let dev1 = abs(v(g1) - v(r1))
-let dev2 = abs(v(g2) - v(r2))
-let dev3 = abs(v(g3) - v(r3))
-let dev4 = abs(v(g4) - v(r4))
-let dev5 = abs(v(g5) - v(r5))
-let dev6 = abs(v(g6) - v(r6))
-let dev7 = abs(v(g7) - v(r7))
-let dev8 = abs(v(g8) - v(r8))
-let dev9 = abs(v(g9) - v(r9))
-let dev10 = abs(v(g10) - v(r10))
-let devdone = abs(v(done) - v(r_done))
-meas tran q0 integ dev0 from=$&tstart to=$&t_end
-meas tran q1 integ dev1 from=$&tstart to=$&t_end
-meas tran q2 integ dev2 from=$&tstart to=$&t_end
-meas tran q3 integ dev3 from=$&tstart to=$&t_end
-meas tran q4 integ dev4 from=$&tstart to=$&t_end
-meas tran q5 integ dev5 from=$&tstart to=$&t_end
-meas tran q6 integ dev6 from=$&tstart to=$&t_end
-meas tran q7 integ dev7 from=$&tstart to=$&t_end
-meas tran q8 integ dev8 from=$&tstart to=$&t_end
-meas tran q9 integ dev9 from=$&tstart to=$&t_end
-meas tran q10 integ dev10 from=$&tstart to=$&t_end
-meas tran qdone integ devdone from=$&tstart to=$&t_end
-
-let p_uw = p_period * 1e6
-let p_idle_uw = p_idle * 1e6
-let e_flip_pj = (p_period - p_idle) * tper / 2 * 1e12
-let flip_ns = (t_done_a - tflip_a) * 1e9
-compose deviations values q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 qdone
-let rtl_mismatch_ns = vecmax(deviations) / v(vddq)[0] * 1e9
-print p_uw p_idle_uw e_flip_pj flip_ns rtl_mismatch_ns
 .endc
+
+.include benches/seq_power.inc
 
 .end

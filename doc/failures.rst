@@ -22,8 +22,8 @@ Empty array at the start
 
 Silent fall-back to a transient start
    After the well capacitors were added the operating point failed at slow_cold and ngspice fell back
-   to a start from zero, so eta_f read 0.0003. Every well now has an `.ic`, and the bench forces its
-   error figure to 100 % when the start state is lost.
+   to a start from zero, so eta_f read 0.0003. Every well now has an `.ic`, and the bench prints no
+   figures when the start state is lost.
 
 Wells pulled below their node
    The falling PMOS gate dragged the well 0.8 V down through its gate-to-bulk capacitance. A capacitor
@@ -33,6 +33,13 @@ Wells pulled below their node
 Settling read too high
    The first sample fell after the next phase's switches had started to close. The error is now
    sampled 2 ns before the next input edge.
+
+Missing node read as settled
+   The settling error copies each node's samples into vectors that start at 1, and a failed read in
+   ngspice keeps the old value. A node missing from the run, or a sample past the end of a run that
+   stopped early, therefore read 1 in both runs and added a zero error. The measurement
+   (benches/phase_settle.inc) now checks that every vector it reads exists and that each run reached
+   its end, and prints no figures otherwise.
 
 Bootstrap cascode past 3.3 V as the switch opened
    The boosted gate's cascode XM8 reached 3.8 V at VHV = 3.15 V because Y dropped ahead of G. Y is now
@@ -210,6 +217,12 @@ Compiled sequencer not found
 Transient run twice
    `.meas` cards outside `.control` together with `run` made ngspice run the transient twice, and the
    second co-simulation start found no ports. Every measure now sits in the control block.
+
+Power averaged over part of a run
+   A `meas avg` whose window runs past the data stops at the last time point without an error, so a
+   transient that stopped early would have printed a power averaged over part of the period. The
+   known-answer test with a short run showed it. The measurement (benches/seq_power.inc) now checks
+   that the run reached the end of the period and prints nothing otherwise.
 
 Reference drifted with temperature
    The PTAT current over an rhigh resistor rose 57 % from 0 to 70 C. rppd, whose tempco is positive,
