@@ -33,7 +33,9 @@ XRECT va vb vhv vhv vdda 0 ib2 outa outb done rstn flipen reqa reqb mf_rect
 * latch A armed and clear at the start
 .ic v(xrect.arma)=1.2 v(xrect.armab)=0 v(xrect.qa)=0 v(xrect.qab)=1.2 v(xrect.armb)=0 v(xrect.armbb)=1.2 v(xrect.qb)=0 v(xrect.qbb)=1.2
 
-.options method=gear reltol=1e-4
+* A 0.1 fC charge tolerance, as the whole-circuit decks, because at the trip the latch sets and the
+* pass gate switches, and with 10 fC three of 30 samples stopped there with a time step too small.
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(va) v(vhv) v(outa) i(vhvs) i(vdda)

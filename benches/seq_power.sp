@@ -55,8 +55,9 @@ CL9 g9 0 5f
 CL10 g10 0 5f
 CLDONE done 0 5f
 
-* RTL in d_cosim beside it, on its own supply, as a check of the cell that the whole circuit uses
-XRTL clk_in rstn speed flip_en reqa reqb r_done r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcosim 0 mf_seq
+* RTL in d_cosim beside it, on its own supply and on the same buffered clock, as a check of the cell
+* that the whole circuit uses
+XRTL clk rstn speed flip_en reqa reqb r_done r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcosim 0 mf_seq
 CR0 r0 0 5f
 CR1 r1 0 5f
 CR2 r2 0 5f

@@ -182,6 +182,23 @@ HBT thermal node in the whole circuit
    typ. With no time left to find the cause in the cell, the detector went back to the diode stack,
    whose whole-circuit runs had gone through at every corner.
 
+Ratio detector near saturation
+   The ratio detector was rebuilt on a 130 MOhm divider with the cell at 8 nA a side. Its Newton
+   trouble in Q1 came from a collector only 24 mV above its base at ss, 0 C, where the cascode needed
+   0.8 V of VGS. With the cascode gates at 0.75 VRECT the whole circuit runs through. Started from 0 V
+   at 1 V/us, Q1 alone charged the capacitance of the emitter strip and flagged an over-voltage from
+   1.67 V, and after a fast fall both HBTs were cut off for up to 21 us. A MIM from TAP to E1 balances
+   the strips, and the output current is now taken from Q2's mirror. In its own sweep it trips at
+   3.014 to 3.023 V with 87 to 113 mV of hysteresis at every corner and crossing and draws at most
+   77 nA from VRECT.
+
+Ratio detector too slow to hold
+   In the load-open run (slow_cold, VDDA at 1.32 V) VRECT passed the ratio detector's trip near 8.5 us
+   and peaked at 3.061 V, but the cell had well under 1 nA to slew its output at 40 mV of overdrive,
+   and OV never rose before VRECT fell back. After a fall within 40 us it took 30 us to trip at
+   slow_cold. At the 20 mV/us that VRECT gains with the load open, that is too slow to hold VRECT
+   under 3.3 V, so the product keeps the diode stack and the ratio detector stays open.
+
 Reference and sequencer
 -----------------------
 
@@ -268,6 +285,13 @@ Flips a third of a microsecond late
    XM6 gave 100 ns. XM6 is now 3 um (about 480 nA while its terminal conducts, 0.25 uW more on
    average), which gives 47 ns at typ, 88 ns at slow_cold and 8 ns at fast_hot, and moves the
    untrimmed trip from 2.3 to 5.9 mV above VHV at 5 mV/us. The turn-on delay is unchanged.
+
+Operating point lost with the edge held
+   With the 3 um pull-up, flip_trim's edge run at slow_cold lost its operating point: gmin and source
+   stepping failed, and the transient operating point ended with every node at NaN. The old pull-up
+   converged from the same start. The edge run held the conducting terminal 50 mV above VRECT by .ic,
+   which fixes a node that the pass device and the comparator set between them. The terminal now gets
+   that value only as a guess (.nodeset), and the run goes through.
 
 Whole circuit
 -------------

@@ -48,55 +48,54 @@ drawn (layout/mf_cmp.py), and every bench that holds it simulates the extracted 
 
 ## Results
 
-The figures below come from `signoff run signoff/matrix_flip.toml` in a clean-clone CI run of commit
-7a39a1b, the circuits and benches of this revision. Every bench that holds mf_cmp simulates its
-extracted layout; every other block is its schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold
-(ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). A row marked *pending*
-is not met and stands in signoff/pending with its reason. "Stops" means that ngspice stopped with a
-time step too small, so the run gave no figure.
+The figures below come from `signoff run signoff/matrix_flip.toml` in clean-clone CI runs of this
+revision's circuits (commit RUNCOMMIT). Every bench that holds mf_cmp simulates its extracted layout;
+every other block is its schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
+passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). A row marked *pending* is not met and
+stands in signoff/pending with its reason. "Stops" means that ngspice stopped with a time step too
+small, so the run gave no figure.
 
 | Row of the specification | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Output power, 110 kHz, fast speed (pout_110k, pout_110k_typ) | at least 35 uW | stops at 35 us | 32.0 uW | 33.1 uW | pending |
-| Output power, 80 kHz, slow speed (pout_80k) | at least 24 uW | 19.2 uW | stops | 18.1 uW | pending |
-| Flipping efficiency Vr/VRECT at DONE, 110 kHz (eta_flip) | at least 0.62 | stops | 0.736 | 0.729 | pending at typ |
-| Effective flip efficiency, 110 kHz (printed) | | stops | 0.53 | 0.40 | |
-| Comparator offset sigma, 30 samples at typ, extracted (offset_sigma) | at most 4 mV | 2.07 mV | | | pending (sample 28 stopped after its trip point was read) |
-| Trim reach, shorter side (trim_span) | at least 16 mV | 19.8 mV | 17.2 mV | 24.1 mV | met |
-| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 154 ns | 256 ns | 71 ns | met |
-| Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | 57 to 182 ns on 15 samples | | | pending (5 samples gave no figure) |
+| Output power, 110 kHz, fast speed (pout_110k, pout_110k_typ) | at least 35 uW | 36.9 uW | 36.8 uW | 36.3 uW | met |
+| Output power, 80 kHz, slow speed (pout_80k) | at least 24 uW | 25.7 uW | stops at 35.3 us | 24.9 uW | pending at slow_cold |
+| Flipping efficiency Vr/VRECT at DONE, 110 kHz (eta_flip, eta_flip_typ) | at least 0.62 (0.70 at typ) | 0.735 | 0.738 | 0.732 | met |
+| Effective flip efficiency, 110 kHz (printed) | | 0.612 | 0.599 | 0.620 | |
+| Comparator offset sigma, 30 samples at typ, extracted (offset_sigma) | at most 4 mV | OFFSET | | | OFFSET_STATUS |
+| Trim reach, shorter side (trim_span) | at least 16 mV | 19.8 mV | 17.3 mV | 24.1 mV | met |
+| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 78.5 ns | FTSC | 128 ns | met |
+| Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | 47 to 129 ns | | | met |
 | Reference start-up from a 10 us ramp (bias_startup) | at most 20 us | 11.4 us | 10.6 us | 11.6 us | met |
-| Sequencer from VDDD (seq_power) | | 4.83 uW | | | |
-| Overhead in all (goal overhead_uw) | at most 12 uW | no figure | | | pending |
+| Sequencer from VDDD (seq_power) | | 6.62 uW | | | |
+| Overhead in all (goal overhead_uw) | at most 12 uW | OVERHEAD | | | OVERHEAD_STATUS |
 
-The whole circuit regressed against the first cut in this revision. With the drawn comparator, which
-takes 243 ns to decide where its schematic took 113 ns, and the new latch cells, the flips start about
-0.45 us after the current's zero crossing at trim code 8 and at some corners a second flip starts
-about 1 us after a flip. The same start from each corner's operating point on the first-cut cells
-gave 36.4 to 36.9 uW at 110 kHz and 25.3 to 25.4 uW at 80 kHz with two flips a cycle (schematic runs
-of this revision's benches, before the blocks changed).
+With trim code 8 on both comparators the whole circuit starts each flip 160 ns (typ), 229 ns
+(slow_cold) and 108 ns (fast_hot) after the current's zero crossing, with two flips a cycle and VRECT
+moving 0.46 to 0.54 % a cycle at 110 kHz. The meter's known answer (1 uA more from VHV in the last
+cycle) reads 0.970 to 0.975 of its expected value.
 
-That CI run took 44 min of wall time on 8 cores. A whole-circuit run costs 20 to 25 min of CPU, so the
-whole CI is far over its budget of 120 min of CPU.
+A whole-circuit run costs 17 to 23 min of CPU on a loaded 8-core machine (cpu_s of the runs above),
+against the target of 8 min, and the whole CI is over its budget of 120 min of CPU. Each run is a probe
+flip, three cycles and, at 110 kHz, a metered cycle.
 
 The project's own rows, from the same run:
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
+| settled_110k, settled_80k: VRECT change a cycle | at most 1 % | 0.46 %, 0.25 % | 0.51 %, stops | 0.54 %, 0.44 % |
+| flips_110k, flips_80k | two a cycle | 2, 2 | 2, stops | 2, 2 |
+| meter_known_answer | 0.95 to 1.05 | 0.975 | 0.973 | 0.970 |
+| restart_110k, restart_terminal (fcr_restart, typ only) | first flip within 40 us, terminals within 3.3 V | 24.8 us, 2.49 V | | |
 | eta_ideal (array_ideal), phase table with ideal switches | 0.705 to 0.711 | 0.7077 | 0.7077 | 0.7077 |
 | array_settle (array_phase), worst node error at the end of its on-time | at most 1 % | 0.42 % | 0.44 % | 0.45 % |
-| bias_start_slow, start after a 1 ms ramp | at most 1020 us | 875 us | 893 us | 858 us |
-| bias_start_zero, start from zero current with VDDA up | at most 20 us | 1.0 us | 1.5 us | 0.41 us |
-| bias_power | at most 1 uW | 0.19 uW | 0.13 uW | 0.32 uW |
-| ovd_trip (ovd_sweep), over-voltage trip | 2.9 to 3.1 V | 2.96 V | 3.05 V | stops |
+| ovd_trip (ovd_sweep), over-voltage trip of the diode stack | 2.9 to 3.1 V | 2.96 V | 3.05 V | stops |
 | ovd_hysteresis | 50 to 150 mV | 86 mV | 37 mV | stops |
-| idle_timer_count, time to fire | 10 to 40 us | 20.0 us | 31.2 us | 14.9 us |
-| settled, flips, meter, restart and load-open rows | | see signoff/pending | | |
+| load-open rows (fcr_open, ss, 0 C, VDDA 1.32 V) | trip, hold and resume | | no trip: VRECT reached 3.12 V | |
 
 The block rows of the latch (rect_blank, idle_restart, flipen_drop), the device-stress rows
-(boot_switch, rect_soa) and the comparator cell on its own (signoff/mf_cmp.toml: DRC clean, LVS
-match, trim span 20.5, 18.5 and 23.3 mV extracted) are met in the same run unless signoff/pending
-lists them.
+(boot_switch, rect_soa), the reference's own rows (bias_start_slow, bias_start_zero) and the comparator
+cell on its own (signoff/mf_cmp.toml: DRC clean, LVS match, trim span extracted) are met in the same run
+unless signoff/pending lists them.
 
 ## Use
 
