@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import datetime
 import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -50,13 +51,21 @@ def read_figures(folder):
     return found, logs[0].parent
 
 
-def run_job(job, out):
+def run_job(job, out, reuse=False):
     bench, corner, settings = parse_job(job)
     folder = out / slug(bench, corner, settings)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1"]
     for name, value in settings.items():
         command += ["--at", f"{name}={value}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if reuse:
+        # the run folder of an earlier call, read as it stands
+        result = subprocess.CompletedProcess(command, 0 if folder.is_dir() else 2)
+        stamp = folder / "revision.txt"
+        made_at = stamp.read_text().strip() if stamp.is_file() else "an unrecorded revision"
+    else:
+        made_at = revision()
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (folder / "revision.txt").write_text(made_at + "\n")
     try:
         figures, run_folder = read_figures(folder)
     except RecordError as error:
@@ -66,7 +75,8 @@ def run_job(job, out):
         note = ""
     if result.returncode not in (0, 1) and not note:
         note = f"signoff sim exited with {result.returncode}"
-    return {"job": job, "command": " ".join(command), "figures": figures, "folder": run_folder, "note": note}
+    return {"job": job, "command": " ".join(command), "figures": figures, "folder": run_folder, "note": note,
+            "revision": made_at}
 
 
 def list_table(rows):
@@ -137,6 +147,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--pairs", action="store_true",
                         help="jobs come in pairs, a run and its rerun with the maximum step halved")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the runs already in --out rather than running them again")
     args = parser.parse_args(argv)
     try:
         for job in args.jobs:
@@ -149,11 +161,12 @@ def main(argv=None):
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
-        results = list(pool.map(lambda job: run_job(job, out), args.jobs))
+        results = list(pool.map(lambda job: run_job(job, out, args.reuse), args.jobs))
     columns = args.columns.split(",")
     text = [args.title, "=" * len(args.title), "",
-            f"Runs of revision {revision()} (mf_cmp extracted, the other blocks schematic), made on {datetime.date.today().isoformat()} by "
-            f"``{' '.join(['python3', 'benches/record.py'] + sys.argv[1:])}``.", "",
+            f"Runs of revision {', '.join(sorted({result['revision'] for result in results}))} (mf_cmp "
+            f"extracted, the other blocks schematic), recorded on {datetime.date.today().isoformat()} by "
+            f"``{shlex.join(['python3', 'benches/record.py'] + sys.argv[1:])}``.", "",
             table(results, columns), ""]
     failed = any(result["note"] or not result["figures"] for result in results)
     if args.pairs:
@@ -161,6 +174,7 @@ def main(argv=None):
         rows += [compare(results[k], results[k + 1]) for k in range(0, len(results), 2)]
         failed = failed or any(row[-1] != "holds" for row in rows[1:])
         text += ["Each run against its rerun with the maximum step halved:", "", list_table(rows), ""]
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text("\n".join(text))
     print("\n".join(text))
     return 1 if failed else 0

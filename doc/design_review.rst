@@ -217,7 +217,8 @@ doc/records/, and *pending* that the case stands in signoff/pending.
        step, because with the trapezoidal rule, or with 1 fC, latches still jumped inside one step
        as they armed.
      - CI: rect_blank at every corner, and two flips a cycle in fcr_110k and fcr_80k. Record: make
-       step-check.
+       step-check (doc/records/step_check.rst), where a 1 ns step moved the output power by 0.03 %
+       at typ and 0.02 % at fast_hot and no flip by more than 2 ns.
    * - S8
      - A whole-circuit run took 13 to 25 min of CPU, and the runs started far from each corner's
        operating point.
@@ -237,7 +238,8 @@ doc/records/, and *pending* that the case stands in signoff/pending.
      - The whole circuit at 130 kHz stopped with a time step too small.
      - serious
      - The same time-step fixes as S7.
-     - Record: make speed-ends.
+     - Record: make speed-ends (doc/records/speed_ends.rst). At typ the fast speed gives 40.2 uW at
+       130 kHz and the slow speed 31.5 uW at 110 kHz, with two flips a cycle.
    * - S11
      - The idle timer fired during an over-voltage hold and always forced A.
      - serious
@@ -249,9 +251,11 @@ doc/records/, and *pending* that the case stands in signoff/pending.
        0 C, and the boosted-gate cascode passed 3.3 V near VRECT = 2.6 V.
      - serious
      - The bootstrap holds its cascode node at VHV while closed. A ratio detector (rhigh divider
-       against an HBT Brokaw cell) held 2.99 to 3.00 V in its DC sweep but stopped every
-       whole-circuit run with Newton trouble in its HBTs, so the diode stack is back and the trip is
-       open.
+       against an HBT Brokaw cell) trips at 3.014 to 3.023 V with 87 to 113 mV of hysteresis at
+       every corner and crossing in its own sweep and now runs through the whole circuit, but it is
+       too slow at small overdrive to hold the load-open run, so the diode stack stays. At ss, 0 C
+       with VDDA at 1.32 V the diode stack did not trip either (VRECT reached 3.12 V), so the trip
+       is open.
      - CI: boot_switch at every corner, ovd_sweep at every corner (rows ovd_trip and
        ovd_hysteresis). Pending: the trip and hysteresis of the diode stack.
    * - S13

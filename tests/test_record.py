@@ -6,7 +6,7 @@ import pytest
 from spice import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
-from record import RecordError, compare, parse_job, read_figures  # noqa: E402
+from record import RecordError, compare, parse_job, read_figures, run_job  # noqa: E402
 
 
 def test_job_with_settings():
@@ -63,3 +63,14 @@ def test_figures_from_a_bench_log(tmp_path):
     assert figures == {"pout_uw": 40.6, "cpu_s": 250.0} and folder == log.parent
     with pytest.raises(RecordError):
         read_figures(tmp_path / "spec")
+
+
+def test_reused_run_is_read_and_a_missing_one_is_a_miss(tmp_path):
+    log = tmp_path / "fcr_110k_typ" / "spec" / "fcr_110k" / "typ" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("pout_uw = 36.9\n")
+    found = run_job("fcr_110k:typ", tmp_path, reuse=True)
+    assert found["figures"] == {"pout_uw": 36.9} and not found["note"]
+    assert found["revision"] == "an unrecorded revision"
+    missing = run_job("fcr_80k:typ", tmp_path, reuse=True)
+    assert missing["figures"] == {} and "found 0" in missing["note"]
