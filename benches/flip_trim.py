@@ -238,10 +238,7 @@ Vrstn rstn_src 0 pwl(0 0 200n 0 201n {{vdd}})
 Rrstn rstn_src rstn 10k
 Vspeed speed_src 0 {speed}
 Rspeed speed_src speed 10k
-* The high terminal's start is only a guess for the operating point, because held 50 mV above VRECT
-* by .ic it made the slow_cold operating point fail with the 3 um gain-stage pull-up.
-.ic v(vrect)={vrect} v({low})=0
-.nodeset v({high})={vrect + 0.05}
+.ic v(vrect)={vrect} v({high})={vrect + 0.05} v({low})=0
 * Gear and a 0.1 fC charge tolerance, as the whole-circuit decks, so that no latch jumps inside a step
 .options rshunt=1e12 klu method=gear chgtol=1e-16
 .control

@@ -287,11 +287,13 @@ Flips a third of a microsecond late
    untrimmed trip from 2.3 to 5.9 mV above VHV at 5 mV/us. The turn-on delay is unchanged.
 
 Operating point lost with the edge held
-   With the 3 um pull-up, flip_trim's edge run at slow_cold lost its operating point: gmin and source
-   stepping failed, and the transient operating point ended with every node at NaN. The old pull-up
-   converged from the same start. The edge run held the conducting terminal 50 mV above VRECT by .ic,
-   which fixes a node that the pass device and the comparator set between them. The terminal now gets
-   that value only as a guess (.nodeset), and the run goes through.
+   With the 3 um pull-up, flip_trim's 110 kHz A edge at slow_cold lost its operating point: gmin and
+   source stepping failed, and the transient operating point ended with every node at NaN. The edge
+   starts with the conducting terminal held 50 mV above VRECT by .ic. Given only as a guess
+   (.nodeset), the terminal settled below the comparator's turn-on, the latch armed after the
+   crossing, and at typ the 80 kHz edges and 9 of 20 samples started no flip, so the terminal is held
+   again. From 20, 40, 80 or 100 mV above VRECT the same operating point converges, so the failure is
+   one start's convergence and not the circuit. It is open.
 
 Whole circuit
 -------------

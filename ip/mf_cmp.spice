@@ -28,7 +28,7 @@ XMK X X VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 $ weak clamp above M5 threshold
 
 * gain stage and positive feedback
 XM5 Y X VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ small load on X
-XM6 Y PB VHV VHV sg13_hv_pmos w=3u l=0.5u ng=1 $ about 480 nA, pulls the drawn Y (23 fF) up within 50 ns
+XM6 Y PB VHV VHV sg13_hv_pmos w=3u l=0.5u ng=1 $ about 480 nA, turns off in about 50 ns with the drawn Y
 XMF X Y F VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ switch only
 XMFL F NB VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 $ 50 nA, sets hysteresis
 

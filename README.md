@@ -49,7 +49,7 @@ drawn (layout/mf_cmp.py), and every bench that holds it simulates the extracted 
 ## Results
 
 The figures below come from `signoff run signoff/matrix_flip.toml` in clean-clone CI runs of this
-revision's circuits (commit RUNCOMMIT). Every bench that holds mf_cmp simulates its extracted layout;
+revision's circuits: flip_trim as run at commit 37c3d49, every other bench as run at commit 2abff6b. Every bench that holds mf_cmp simulates its extracted layout;
 every other block is its schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). A row marked *pending* is not met and
 stands in signoff/pending with its reason. "Stops" means that ngspice stopped with a time step too
@@ -61,13 +61,13 @@ small, so the run gave no figure.
 | Output power, 80 kHz, slow speed (pout_80k) | at least 24 uW | 25.7 uW | stops at 35.3 us | 24.9 uW | pending at slow_cold |
 | Flipping efficiency Vr/VRECT at DONE, 110 kHz (eta_flip, eta_flip_typ) | at least 0.62 (0.70 at typ) | 0.735 | 0.738 | 0.732 | met |
 | Effective flip efficiency, 110 kHz (printed) | | 0.612 | 0.599 | 0.620 | |
-| Comparator offset sigma, 30 samples at typ, extracted (offset_sigma) | at most 4 mV | OFFSET | | | OFFSET_STATUS |
+| Comparator offset sigma, 30 samples at typ, extracted (offset_sigma) | at most 4 mV | 2.25 mV | | | met |
 | Trim reach, shorter side (trim_span) | at least 16 mV | 19.8 mV | 17.3 mV | 24.1 mV | met |
-| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 78.5 ns | FTSC | 128 ns | met |
+| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 78.5 ns | no operating point | 128 ns | pending at slow_cold |
 | Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | 47 to 129 ns | | | met |
 | Reference start-up from a 10 us ramp (bias_startup) | at most 20 us | 11.4 us | 10.6 us | 11.6 us | met |
-| Sequencer from VDDD (seq_power) | | 6.62 uW | | | |
-| Overhead in all (goal overhead_uw) | at most 12 uW | OVERHEAD | | | OVERHEAD_STATUS |
+| Sequencer from VDDD (seq_power) | | 5.12 uW | | | |
+| Overhead in all (goal overhead_uw) | at most 12 uW | 11.2 uW | | | met |
 
 With trim code 8 on both comparators the whole circuit starts each flip 160 ns (typ), 229 ns
 (slow_cold) and 108 ns (fast_hot) after the current's zero crossing, with two flips a cycle and VRECT
