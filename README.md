@@ -74,9 +74,10 @@ With trim code 8 on both comparators the whole circuit starts each flip 160 ns (
 moving 0.46 to 0.54 % a cycle at 110 kHz. The meter's known answer (1 uA more from VHV in the last
 cycle) reads 0.970 to 0.975 of its expected value.
 
-A whole-circuit run costs 17 to 23 min of CPU on a loaded 8-core machine (cpu_s of the runs above),
-against the target of 8 min, and the whole CI is over its budget of 120 min of CPU. Each run is a probe
-flip, three cycles and, at 110 kHz, a metered cycle.
+A whole-circuit run costs 18 to 22 min of CPU (cpu_s of the runs above), against the target of 8 min.
+Each run is a probe flip, three cycles and, at 110 kHz, a metered cycle. The clean-clone CI of commit
+2abff6b took 65 min of wall time and 415 min of CPU on 8 cores (part of it beside other runs), over
+its budgets of 30 and 120 min.
 
 The project's own rows, from the same run:
 
