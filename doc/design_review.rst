@@ -31,9 +31,10 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - serious
      - RSTN and FLIP_EN reach mf_rect and stop the latches from setting. SPEED and FLIP_EN are sampled
        only while the sequencer is idle.
-     - Record: make pulses (fcr_110k at slow_cold with RSTN and then FLIP_EN low for 2 us in mid-flip,
-       against the undisturbed run). Pending: the long FLIP_EN = 0 case until the cold-start path
-       exists.
+     - Record: make pulses (doc/records/pulses.rst: fcr_110k at slow_cold with RSTN and then FLIP_EN
+       low for 2 us in mid-flip, against the undisturbed run). The FLIP_EN pulse leaves the output at
+       36.5 uW. After the RSTN pulse the circuit flips 1.5 times a cycle and gives 21.6 uW, which is
+       pending. Pending too: the long FLIP_EN = 0 case until the cold-start path exists.
    * - R3
      - Code 8 as zero trim gives 8 codes on one side and 7 on the other, so a 2.2 mV LSB reaches only
        15.4 mV on the short side. The systematic flip delay was 190 ns, not below 150 ns.
