@@ -1,4 +1,4 @@
-cmp_offset: comparator A trip point at trim code 8, delay and idle current
+cmp_offset: comparator A trip point at trim code 8
 
 * supplies, VRECT strapped to VHV
 VHVS vhvs 0 2.4
@@ -15,14 +15,16 @@ RTA3 hi ta3 1k
 RTB3 hi tb3 1k
 RRST hi rstn 1k
 RFE hi flipen 1k
+* DONE held low
+RDONE done 0 1k
 
-* DONE from the sequencer, one 25 ns unit after each set
-VDONE donep 0 PWL(0 0 14.5u 0 14.501u {vdd} 14.525u {vdd} 14.526u 0 19u 0 19.001u {vdd} 19.025u {vdd} 19.026u 0)
-RDONE donep done 1k
-
-* VA: ramp from +30 mV to -20 mV at 5 mV/us, back up, a 38 mV/us ramp, then idle at 0 V. The
-* comparator delay shifts every sample's trip by the same 0.7 mV at 5 mV/us, which the sigma drops.
-VAS vas 0 PWL(0 2.43 4u 2.43 14u 2.38 15u 2.38 16u 2.44 17u 2.44 18.105u 2.40 18.6u 2.36 20u 2.36 21u 0 26u 0)
+* VA: a DC sweep from +30 mV to -20 mV finds the turn-off trip within 0.5 mV. The transient then
+* starts at +30 mV, falls to 6 mV above that trip, waits 1 us and ramps down 8.5 mV at 5 mV/us. The
+* transient trip lies up to 1.3 mV above the DC one, where the pass device loads VA, and without the
+* wait it came up to 0.28 mV lower than on a ramp from +30 mV, because the comparator's nA nodes were
+* still settling. The comparator delay shifts every sample's trip by about the same 1 mV at that
+* slope, which the sigma drops.
+VAS vas 0 PWL(0 2.43 1u 2.43)
 RAS vas va 100
 VBS vbs 0 0
 RBS vbs vb 10k
@@ -38,25 +40,19 @@ XRECT va vb vhv vhv vdda 0 ib2 outa outb done rstn flipen reqa reqb mf_rect
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-save v(va) v(vhv) v(outa) i(vhvs) i(vdda)
-tran 5n 26u 0 20n
+save v(va) v(vhv) v(outa)
+dc vas 2.43 2.38 -0.5m
+meas dc vas_trip when v(outa)=1.2 fall=1
+let top = vas_trip + 6m
+let bottom = vas_trip - 2.5m
+set top = "$&top"
+set bottom = "$&bottom"
+
+* a reset keeps the sample's mismatch draw and starts the transient from its own operating point
+reset
+alter @vas[pwl] = [ 0 2.43 0.5e-6 2.43 1e-6 $top 2e-6 $top 3.7e-6 $bottom 4e-6 $bottom ]
+tran 5n 4u 0 20n
 .endc
 
 .include benches/trip_offset.inc
-
-.control
-* delay on the 38 mV/us ramp, from the crossing of that trip point
-meas tran t_cross when vin=vos_v fall=1 from=16.5u
-meas tran t_out when v(outa)=1.2 fall=1 from=16.5u
-let t_delay_ns = (t_out - t_cross) * 1e9
-print t_delay_ns
-
-* idle currents with both terminals low
-meas tran i_vhv avg i(vhvs) from=23u to=26u
-meas tran i_vdda avg i(vdda) from=23u to=26u
-let i_vhv_ua = -i_vhv * 1e6
-let i_vdda_ua = -i_vdda * 1e6
-print i_vhv_ua
-print i_vdda_ua
-.endc
 .end

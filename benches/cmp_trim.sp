@@ -27,8 +27,11 @@ RRST hi rstn 1k
 RFE hi flipen 1k
 RDONE done 0 1k
 
-* VA: slow ramp from +80 mV to -40 mV at 1 mV/us
-VAS vas 0 PWL(0 2.48 5u 2.48 125u 2.36 128u 2.36)
+* VA: for each code a ramp from +80 mV to -40 mV at 20 mV/us finds the turn-off trip
+* within the comparator's delay. The fine pass starts at +80 mV, falls to 8 mV above that trip, waits
+* 1 us for the comparator's nA nodes to settle and ramps down 11 mV at 1 mV/us. A DC sweep would be
+* quicker, but its operating point fails at slow_cold.
+VAS vas 0 PWL(0 2.48 0.5u 2.48 6.5u 2.36)
 RAS vas va 100
 VBS vbs 0 0
 RBS vbs vb 10k
@@ -41,11 +44,20 @@ XRECT va vb vhv vhv vdda 0 ib2 outa outb done rstn flipen reqa reqb mf_rect
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(va) v(vhv) v(outa)
+save v(va) v(vhv) v(outa) v(vas)
 
 * code 8, then the two end codes on the same mismatch draw
-tran 5n 128u 0 10n
-meas tran t_mid when v(outa)=1.2 fall=1 from=4u
+tran 5n 6.5u 0 20n
+meas tran t_mid_coarse when v(outa)=1.2 fall=1 from=0.5u
+meas tran vas_mid find v(vas) at=t_mid_coarse
+let top = vas_mid + 8m
+let bottom = vas_mid - 3m
+set top = "$&top"
+set bottom = "$&bottom"
+reset
+alter @vas[pwl] = [ 0 2.48 0.5e-6 2.48 1e-6 $top 2e-6 $top 13e-6 $bottom 13.5e-6 $bottom ]
+tran 5n 13.5u 0 10n
+meas tran t_mid when v(outa)=1.2 fall=1 from=2u
 meas tran v_mid find v(va) at=t_mid
 meas tran r_mid find v(vhv) at=t_mid
 let d_mid = v_mid - r_mid
@@ -53,8 +65,17 @@ set d_mid = "$&d_mid"
 
 alterparam code=0
 reset
-tran 5n 128u 0 10n
-meas tran t_low when v(outa)=1.2 fall=1 from=4u
+tran 5n 6.5u 0 20n
+meas tran t_low_coarse when v(outa)=1.2 fall=1 from=0.5u
+meas tran vas_low find v(vas) at=t_low_coarse
+let top = vas_low + 8m
+let bottom = vas_low - 3m
+set top = "$&top"
+set bottom = "$&bottom"
+reset
+alter @vas[pwl] = [ 0 2.48 0.5e-6 2.48 1e-6 $top 2e-6 $top 13e-6 $bottom 13.5e-6 $bottom ]
+tran 5n 13.5u 0 10n
+meas tran t_low when v(outa)=1.2 fall=1 from=2u
 meas tran v_low find v(va) at=t_low
 meas tran r_low find v(vhv) at=t_low
 let d_low = v_low - r_low
@@ -62,8 +83,17 @@ set d_low = "$&d_low"
 
 alterparam code=15
 reset
-tran 5n 128u 0 10n
-meas tran t_high when v(outa)=1.2 fall=1 from=4u
+tran 5n 6.5u 0 20n
+meas tran t_high_coarse when v(outa)=1.2 fall=1 from=0.5u
+meas tran vas_high find v(vas) at=t_high_coarse
+let top = vas_high + 8m
+let bottom = vas_high - 3m
+set top = "$&top"
+set bottom = "$&bottom"
+reset
+alter @vas[pwl] = [ 0 2.48 0.5e-6 2.48 1e-6 $top 2e-6 $top 13e-6 $bottom 13.5e-6 $bottom ]
+tran 5n 13.5u 0 10n
+meas tran t_high when v(outa)=1.2 fall=1 from=2u
 meas tran v_high find v(va) at=t_high
 meas tran r_high find v(vhv) at=t_high
 let d_high = v_high - r_high

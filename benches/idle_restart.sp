@@ -5,7 +5,7 @@ idle_restart: the idle timer restarts flipping from a terminal that no longer re
 *   2: Vab = -2 V, VRECT held at 2.4 V (Vab swings -2 to 0 V)
 *   3: Vab = -1 V with VB rising, VRECT at 1.7 V on its load alone (Vab swings -1.5 to 0.5 V).
 *      The timer starts at its end, so that it fires while VRECT is still at 1.7 V.
-.param start=1 tmax=5n
+.param start=1 tmax=10n
 .param freq=80k cp=80p rload=125k cload=680p
 .param ipk={2*3.14159265*freq*cp}
 .param vab0={start == 1 ? 0 : (start == 2 ? -2 : -1)}
@@ -49,8 +49,10 @@ Rdone done_src done 1k
 + v(xrect.armb)=0 v(xrect.armbb)={vdd} v(xrect.qb)=0 v(xrect.qbb)={vdd}
 + v(xrect.fa)=0 v(xrect.fab)={vdd} v(xrect.fb)=0 v(xrect.fbb)={vdd}
 
-* see rect_blank for trtol and chgtol
-.options rshunt=1e12 klu trtol=1 chgtol=1e-16
+* The 0.1 fC charge tolerance lets the step control see the latch nodes (see rect_blank). Gear with a
+* 10 ns maximum step gave the figures of trtol 1 at 5 ns in half the Newton iterations, and at 50 ns
+* a latch set before it armed.
+.options rshunt=1e12 klu method=gear chgtol=1e-16
 
 .control
 set num_threads=1

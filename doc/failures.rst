@@ -413,3 +413,38 @@ Both latches jumped at 80 kHz, fast_hot
    from 1.81 to 1.65 V, so the run missed the 1 % rule (8.8 %). The jump of a few fC on a latch node
    stayed inside the step's error tolerance, which is trtol (7) times the charge tolerance. The decks
    now use a 0.1 fC charge tolerance with the 2 ns step.
+
+Slow ramps set the cost of the comparator benches
+   cmp_trim timed each trip point on a 128 us ramp at 1 mV/us and cost about 7.6 min of CPU a
+   corner, three times in CI with cmp_trim_cell and the planted trim fault. cmp_offset ran 26 us a
+   sample, 75 s each for 30 samples. Each trip is now bracketed first and timed on a short window at
+   the old slope: cmp_offset by a DC sweep in 0.5 mV steps, cmp_trim by a 20 mV/us ramp, because the
+   DC operating point failed at slow_cold. Two things had to be right for the window to give the old
+   figure. The comparator's nA nodes remember a fast approach for about a microsecond, so a window
+   entered straight from a 50 mV/us fall read up to 0.28 mV low, and each window now starts with a
+   1 us wait. The transient trip lies up to 1.3 mV above the DC fold, where the pass device loads VA,
+   so one sample tripped before a window that began 2.5 mV above the fold, and the window now begins
+   6 mV above it and a trip before the ramp gives no figure. On the 17 samples that were compared the
+   offset moved by at most 0.005 mV (sigma 2.245 mV of 30), and the trim span at typ by 0.01 mV.
+
+Whole-circuit CPU time
+   Device evaluation is 85 % of a whole-circuit run, 7.9 ms a Newton iteration for its 702 PSP
+   devices. The 110 kHz probe at typ takes 3,476 accepted steps for 2.65 us: about 530 a microsecond
+   between flips, where the 2 ns maximum step holds, and about 2,300 a microsecond in a flip, where
+   each control-line edge costs about 140 steps. A run of a probe and four cycles then costs 20 to
+   24 min of CPU against the 8 min target. Three changes were tried on that probe and none kept.
+   A digital 40 MHz clock fed straight into the RTL (an XSPICE oscillator, no analog node) saved 9 %
+   of the Newton iterations at 2 ns and 19 % at 5 ns, but Icarus reported time reversals: XSPICE
+   hands clock events to d_cosim before the analog step that holds them is solved, and after a
+   rejected step a request reaches the sequencer late. A charge tolerance of 1 or 10 fC saved 25 and
+   45 % with that clock, but with the bench's sine clock at 10 fC and 2 ns the probe stopped at 1.15 us
+   with Newton stuck on one time point. A 5 ns maximum step with the sine clock cost 8 % more, with
+   1,304 rejected steps against 1,003, because the sine needs about 2 ns steps (without any clock the
+   first microsecond took 390 steps at 5 ns against 678 at 2 ns).
+
+No restart from a discharged Cp at slow_cold
+   idle_restart's rows run at typ, and a run of its first start (Cp discharged, VRECT held at 2.4 V)
+   at slow_cold gave no request within 60 us. The timer fired at 30.3 us while VA was rising at 1.8 V,
+   and the forced conduction lasted 1.5 us, through the peak of the swing, so afterwards VA peaked at
+   2.41 V against VRECT at 2.40 V, too little to turn comparator A on. The same start at typ forces for
+   0.99 us, ends before the peak and restarts. It is not mended yet.
