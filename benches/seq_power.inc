@@ -1,21 +1,19 @@
-* sequencer power over one period, flip energy and agreement with the RTL
+* sequencer power from flip energy and idle power, and agreement with the RTL
 .control
 
 * A measure past the end of the data reads up to the last point without an error,
-* so a run that stopped early would give a plausible power over part of the period.
-let t_end = tstart + tper
+* so a run that stopped early would give a plausible power over part of the window.
+let t_end = tidle_to
 let t_last = 0
 let t_last = time[length(time) - 1]
 if t_last < t_end
-  echo "seq_power: the run ends at $&t_last s, before the period does, so no figures are printed"
+  echo "seq_power: the run ends at $&t_last s, before the idle window does, so no figures are printed"
 else
 
-  * power over one period, and between the flips
+  * flip energy and idle power
   let power = -v(vddq) * i(vddq)
-  let t_idle_from = tflip_a + 1.5u
-  let t_idle_to = tflip_b - 0.2u
-  meas tran p_period avg power from=$&tstart to=$&t_end
-  meas tran p_idle avg power from=$&t_idle_from to=$&t_idle_to
+  meas tran e_window integ power from=$&tstart to=$&tidle_from
+  meas tran p_idle avg power from=$&tidle_from to=$&tidle_to
   meas tran t_done_a when v(done)=0.6 rise=1
   meas tran t_done_b when v(done)=0.6 rise=2
 
@@ -45,9 +43,13 @@ else
   meas tran q10 integ dev10 from=$&tstart to=$&t_end
   meas tran qdone integ devdone from=$&tstart to=$&t_end
 
+  * The clock is gated between flips, so a rectifier period draws the idle power plus the energy
+  * of its two flips above idle, which we take from the flip window around A and B.
+  let e_flip = (e_window - p_idle * (tidle_from - tstart)) / 2
+  let p_period = p_idle + 2 * e_flip / tper
   let p_uw = p_period * 1e6
   let p_idle_uw = p_idle * 1e6
-  let e_flip_pj = (p_period - p_idle) * tper / 2 * 1e12
+  let e_flip_pj = e_flip * 1e12
   let flip_ns = (t_done_a - tflip_a) * 1e9
   compose deviations values q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 qdone
   let rtl_mismatch_ns = vecmax(deviations) / v(vddq)[0] * 1e9

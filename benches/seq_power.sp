@@ -3,15 +3,23 @@ seq_power: synthesized sequencer on the kit's transistor-level cells, two flips 
 .include $ROOT/build/seq/mf_seq_gates.spice
 .include $ROOT/flow/mf_seq_cosim.spice
 
-* The two requests land at different phases of the clock period.
+* The two requests land at different phases of the clock period. B keeps the phase it would have
+* half a rectifier period after A, but 122 clock periods earlier, so that the run can stop soon after.
 .param tper={1/110k}
 .param tflip_a=500.007n
-.param tflip_b={tflip_a + tper/2 + 13n}
+.param tflip_b={tflip_a + tper/2 + 13n - 122*25n}
 .param tstart=300n
 .csparam tper={tper}
 .csparam tflip_a={tflip_a}
 .csparam tflip_b={tflip_b}
 .csparam tstart={tstart}
+
+* Flip window from tstart and idle window after it. Both are whole clock periods (116 and 40), so the
+* clock buffer's edges cancel when the idle power is taken off the flip window.
+.param tidle_from=3.2u
+.param tidle_to={tidle_from + 1u}
+.csparam tidle_from={tidle_from}
+.csparam tidle_to={tidle_to}
 
 * Supplies: the sequencer and its clock buffer are metered alone
 VDDQ vddq 0 {vdd}
@@ -74,7 +82,7 @@ CRDONE r_done 0 5f
 .save i(vddq) v(vddq) v(done) v(r_done) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10)
 
-.tran 2n {tstart + tper + 10n}
+.tran 2n {tidle_to + 10n}
 
 .control
 run

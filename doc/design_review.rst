@@ -129,7 +129,9 @@ These were found while building and are kept here with the same weight as the re
        of the split.
      - moderate
      - None yet. The goal overhead_uw (12 uW) is the binding figure. seq_power also stops with a time step
-       too small at fast_hot at 5.963 us, near the end of the B flip on a falling clock edge, where no row needs it; no node is named and none jumps, and the cause is not found.
+       too small at fast_hot, where no row needs it. It stops at 1.225 us in the A flip, and stopped at
+       5.963 us near the end of the B flip when it ran a whole period. No node is named, and the cause is
+       not found.
      - seq_power and the goal overhead_uw.
    * - D4
      - Whole-circuit runs stopped with a time step too small on a comparator's turn-on edge, at corners

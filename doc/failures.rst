@@ -239,7 +239,16 @@ Power averaged over part of a run
    A `meas avg` whose window runs past the data stops at the last time point without an error, so a
    transient that stopped early would have printed a power averaged over part of the period. The
    known-answer test with a short run showed it. The measurement (benches/seq_power.inc) now checks
-   that the run reached the end of the period and prints nothing otherwise.
+   that the run reached the end of its idle window and prints nothing otherwise.
+
+Sequencer power over a whole period
+   seq_power first simulated a whole 110 kHz period and took 1,607 s of CPU time at typ, about 171 s a
+   microsecond, because the co-simulated RTL holds trtol at 1 and the pulse clock's corners are
+   breakpoints. With `xtrtol=7` the run stopped at 0.95 us after 1,212 Newton iterations on one time
+   point, so the bench keeps trtol at 1. Because the clock is gated between flips, a period draws the
+   idle power plus the energy of its two flips. The bench now places B 1.51 us after A, at the clock
+   phase it has half a period after A, and takes the idle power over 1 us after the B flip, so the run
+   stops at 4.2 us. It gives 5.1168 uW against 5.1171 uW from the whole period, in 808 s.
 
 Reference drifted with temperature
    The PTAT current over an rhigh resistor rose 57 % from 0 to 70 C. rppd, whose tempco is positive,

@@ -7,8 +7,9 @@ VDD = 1.2
 PERIOD = 1 / 110e3
 START = 300e-9
 FLIP_A = 500.007e-9
-FLIP_B = FLIP_A + PERIOD / 2 + 13e-9
-END = START + PERIOD
+FLIP_B = FLIP_A + PERIOD / 2 + 13e-9 - 122 * 25e-9
+IDLE_FROM = 3.2e-6
+END = IDLE_FROM + 1e-6
 STOP = END + 10e-9
 
 IDLE = 2e-6
@@ -44,8 +45,8 @@ def deck(delays=None, stop=STOP, supply="VDDQ", done=True):
     lines.append(f"Vdone done 0 {pulses([t + delays.get('done', 0) for t in done_starts], DONE_WIDTH, VDD)}")
     lines.append(f"Vrdone r_done 0 {pulses(done_starts, DONE_WIDTH, VDD)}")
 
-    # Breakpoints at both ends of the period keep the averaging window on time points.
-    flip_current = [(0, 0), (START, 0), (END, 0), (STOP, 0)]
+    # Breakpoints at the window ends keep the measures on time points.
+    flip_current = [(0, 0), (START, 0), (IDLE_FROM, 0), (END, 0), (STOP, 0)]
     for flip in flips:
         flip_current += [(flip + 20e-9, 0), (flip + 20e-9 + EDGE, FLIP_CHARGE / FLIP_PULSE),
                          (flip + 20e-9 + FLIP_PULSE, FLIP_CHARGE / FLIP_PULSE),
@@ -57,10 +58,14 @@ def deck(delays=None, stop=STOP, supply="VDDQ", done=True):
 .param tflip_a={FLIP_A}
 .param tflip_b={FLIP_B}
 .param tstart={START}
+.param tidle_from={IDLE_FROM}
+.param tidle_to={END}
 .csparam tper={{tper}}
 .csparam tflip_a={{tflip_a}}
 .csparam tflip_b={{tflip_b}}
 .csparam tstart={{tstart}}
+.csparam tidle_from={{tidle_from}}
+.csparam tidle_to={{tidle_to}}
 {supply} vddq 0 {VDD}
 Iidle vddq 0 {IDLE}
 Iflip vddq 0 {pwl(flip_current)}
@@ -101,10 +106,11 @@ def test_worst_output_against_rtl(tmp_path, delays):
     assert figures["rtl_mismatch_ns"] == pytest.approx(4e9 * max(delays.values()), abs=0.05)
 
 
+# The run stops halfway through the idle window, after both flips.
 def test_short_run_prints_nothing(tmp_path):
-    code, figures, log = run_deck(deck(stop=START + PERIOD / 2), tmp_path)
+    code, figures, log = run_deck(deck(stop=IDLE_FROM + 0.5e-6), tmp_path)
     assert "p_uw" not in figures and "p_idle_uw" not in figures
-    assert "before the period does" in log
+    assert "before the idle window does" in log
 
 
 def test_missing_supply_current_fails(tmp_path):
