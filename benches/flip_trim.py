@@ -23,6 +23,8 @@ TRIM_VDD = 1.2
 SLOPE_110 = 38.0
 SLOPE_80 = 20.0
 TRIM_SPAN = 70e-3
+# about 3.2 mV of trip a code at the trim conditions, rising with the code; it only seeds the search
+TRIM_STEP = 3.2
 LINE_LOAD = 60e-15
 EDGES = (("a", 110e3), ("b", 110e3), ("a", 80e3), ("b", 80e3))
 # each edge run starts this long before its crossing, with its pass device already conducting
@@ -50,42 +52,71 @@ def crossing(times, values, level, rising, after=0.0):
     return None
 
 
-def trim_search(measure, codes=16):
+def trim_search(measure, known=None, guess=-1.0, codes=16):
     """Finds for each side the code whose trip offset is nearest zero.
 
     measure takes {side: code} and returns {side: offset}; the offset must be monotonic in the code,
-    in either direction. Returns ({side: code}, {side: offset at that code}).
+    in either direction. known holds offsets already measured, {side: {code: offset}}, and guess is
+    the expected change of the offset a code, which only steers the first step away from a single
+    known code. The search stops for a side once two adjacent codes straddle zero, or once an end code
+    is nearer zero than every other seen code without a sign change, because by monotonicity the code
+    nearest zero is then among those seen. Returns ({side: code}, {side: offset at that code}).
     """
     sides = ("a", "b")
-    low = {side: 0 for side in sides}
-    high = {side: codes - 1 for side in sides}
-    seen = {side: {} for side in sides}
+    seen = {side: dict((known or {}).get(side, {})) for side in sides}
 
-    def evaluate(points):
+    def next_code(side):
+        values = seen[side]
+        if not values:
+            return codes // 2
+        order = sorted(values)
+        for lower, upper in zip(order, order[1:]):
+            if (values[lower] < 0) != (values[upper] < 0):
+                if upper - lower == 1:
+                    return None
+                zero = lower + values[lower] / (values[lower] - values[upper]) * (upper - lower)
+                return min(max(round(zero), lower + 1), upper - 1)
+        # no sign change yet: step towards zero from the seen code nearest it
+        if len(order) == 1:
+            near = order[0]
+            zero = near - values[near] / guess
+            if near == codes - 1 or (zero < near and near > 0):
+                return max(min(round(zero), near - 1), 0)
+            return min(max(round(zero), near + 1), codes - 1)
+        low_end, high_end = order[0], order[-1]
+        if abs(values[high_end]) == abs(values[low_end]):
+            raise RunError(f"comparator {side.upper()}: the trip offset does not move with the code")
+        if abs(values[high_end]) < abs(values[low_end]):
+            if high_end == codes - 1:
+                return None
+            near, far = high_end, order[-2]
+        else:
+            if low_end == 0:
+                return None
+            near, far = low_end, order[1]
+        zero = near - values[near] * (near - far) / (values[near] - values[far])
+        if near == high_end:
+            return min(max(round(zero), near + 1), codes - 1)
+        return max(min(round(zero), near - 1), 0)
+
+    while True:
+        wanted = {side: next_code(side) for side in sides}
+        if all(code is None for code in wanted.values()):
+            break
+        points = {}
+        for side in sides:
+            if wanted[side] is None:
+                points[side] = min(seen[side], key=lambda code: abs(seen[side][code]))
+            else:
+                points[side] = wanted[side]
         result = measure(points)
         for side in sides:
+            if wanted[side] is None:
+                continue
             value = result.get(side)
             if value is None or not math.isfinite(value):
                 raise RunError(f"no trip point for comparator {side.upper()} at code {points[side]}")
             seen[side][points[side]] = value
-
-    evaluate(dict(low))
-    evaluate(dict(high))
-    active = [side for side in sides
-              if (seen[side][low[side]] < 0) != (seen[side][high[side]] < 0)]
-    while any(high[side] - low[side] > 1 for side in active):
-        middle = {side: (low[side] + high[side]) // 2 for side in sides}
-        for side in sides:
-            if side not in active or high[side] - low[side] <= 1:
-                middle[side] = low[side]
-        evaluate(middle)
-        for side in active:
-            if high[side] - low[side] <= 1:
-                continue
-            if (seen[side][middle[side]] < 0) == (seen[side][low[side]] < 0):
-                low[side] = middle[side]
-            else:
-                high[side] = middle[side]
     best = {side: min(seen[side], key=lambda code: abs(seen[side][code])) for side in sides}
     return best, {side: seen[side][best[side]] for side in sides}
 
@@ -192,12 +223,16 @@ def ramp_windows(slopes):
 
 def trim_deck(header, netlist, codes, vrect, slopes):
     # both inputs fall through VRECT at each crossing slope in turn, latches held in reset
+    windows = ramp_windows(slopes)
     points = [(0, vrect + TRIM_SPAN)]
-    for start, stop in ramp_windows(slopes):
+    for start, stop in windows:
         points += [(start, vrect + TRIM_SPAN), (stop, vrect - TRIM_SPAN),
                    (stop + 0.2e-6, vrect - TRIM_SPAN), (stop + 0.3e-6, vrect + TRIM_SPAN)]
     ramp = "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
     end = points[-1][0] + 0.1e-6
+    # The run ends once both outputs have fallen on the last ramp. The stop time is the ramp's own
+    # start, which is a breakpoint of the source already, so the time steps before it do not change.
+    low = 0.25 * vrect
     return f"""flip_trim: trim ramp
 {header}
 .include {netlist}
@@ -210,6 +245,7 @@ Vrstn rstn 0 0
 .control
 set num_threads=1
 save v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
+stop when time > {windows[-1][0]:.6e} when v(outa) < {low:.4f} when v(outb) < {low:.4f}
 tran 2n {end:.6e} 0 5n
 wrdata trim.txt v(va) v(vb) v(vrect) v(outa) v(outb) v(vhv)
 .endc
@@ -225,6 +261,9 @@ def edge_deck(header, cosim, netlist, codes, side, freq):
     high, low = ("va", "vb") if side == "a" else ("vb", "va")
     speed = "{vdd}" if freq > 95e3 else "0"
     stop = EDGE_LEAD + EDGE_AFTER
+    # the run ends once the line has risen well past half of VHV with the edge's own request set
+    own = "reqa" if side == "a" else "reqb"
+    level = 0.7 * vrect
     return f"""flip_trim: {side.upper()} edge at {freq / 1e3:g} kHz
 {header}
 .include {netlist}
@@ -245,6 +284,7 @@ Rspeed speed_src speed 10k
 set num_threads=1
 set xtrtol=7
 save v(line10) v(vhv) v(reqa) v(reqb)
+stop when v(line10) > {level:.4f} when v({own}) > 0.6
 tran 2n {stop} 0 5n
 wrdata edge.txt v(line10) v(vhv) v(reqa) v(reqb)
 .endc
@@ -336,11 +376,13 @@ def main():
                     balance[side] = None
                     continue
                 lags = predicted_lags(found[side][0], reference[side][0], reference[side][1], system_ns)
-                seen[side][codes[side]] = lags
+                seen[side].setdefault(codes[side], lags)
                 balance[side] = lags[0] + lags[1]
             return balance
 
-        trim_search(measure)
+        # a trip that rises with the code makes both errors fall
+        guess = -TRIM_STEP * (1e3 / SLOPE_110 + 1e3 / SLOPE_80)
+        trim_search(measure, {side: {8: sum(seen[side][8])} for side in ("a", "b")}, guess)
         codes = {side: minimax_code(seen[side]) for side in ("a", "b")}
         for side in ("a", "b"):
             for code, (late_110, late_80) in sorted(seen[side].items()):

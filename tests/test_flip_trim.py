@@ -5,8 +5,8 @@ import pytest
 from spice import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
-from flip_trim import (RunError, corner_header, crossing, minimax_code, predicted_lags,  # noqa: E402
-                       ramp_windows, read_wrdata, trim_search, worst_lag)
+from flip_trim import (RunError, corner_header, crossing, edge_deck, minimax_code,  # noqa: E402
+                       predicted_lags, ramp_windows, read_wrdata, trim_deck, trim_search, worst_lag)
 
 
 def ramp(start, stop, count=101):
@@ -66,6 +66,64 @@ def test_search_without_trip_fails():
         trim_search(measure)
 
 
+def bent_offsets(zero_a, zero_b, direction):
+    # monotonic and steeper towards the upper codes, as the trim DAC
+    def offset(code, zero):
+        x = direction * (code - zero)
+        return 3.0 * x + 0.08 * x * abs(x)
+
+    def measure(codes):
+        return {"a": offset(codes["a"], zero_a), "b": offset(codes["b"], zero_b)}
+    return measure, offset
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("guess", [-244.0, 3.0, 40.0])
+def test_search_from_a_known_code_matches_a_full_scan(direction, guess):
+    for zero_a, zero_b in [(9.3, 10.6), (2.2, 13.9), (8.4, 7.6), (-3.0, 18.0), (14.7, 0.4)]:
+        measure, offset = bent_offsets(zero_a, zero_b, direction)
+        calls = []
+
+        def counted(codes):
+            calls.append(dict(codes))
+            return measure(codes)
+        known = {"a": {8: offset(8, zero_a)}, "b": {8: offset(8, zero_b)}}
+        codes, residual = trim_search(counted, known, guess)
+        for side, zero in (("a", zero_a), ("b", zero_b)):
+            assert codes[side] == min(range(16), key=lambda code: abs(offset(code, zero)))
+            assert residual[side] == offset(codes[side], zero)
+        assert len(calls) <= 6
+
+
+def test_search_with_a_good_guess_takes_two_runs():
+    calls = []
+    known = {"a": {8: 306.8}, "b": {8: 311.8}}
+    codes, _ = trim_search(linear_offsets(306.8, 311.8, -246.0, -246.0, calls), known, -244.0)
+    assert codes == {"a": 9, "b": 9}
+    assert calls == [{"a": 9, "b": 9}, {"a": 10, "b": 10}]
+
+
+def test_search_from_a_known_code_stops_at_the_nearer_end():
+    measure = linear_offsets(30.0, -30.0, 2.5, 2.5, [])
+    codes, residual = trim_search(measure, {"a": {8: 30.0}, "b": {8: -30.0}}, -2.5)
+    assert codes == {"a": 0, "b": 15}
+    assert residual["a"] == pytest.approx(10.0) and residual["b"] == pytest.approx(-12.5)
+
+
+def test_search_of_a_flat_offset_fails():
+    def measure(codes):
+        return {"a": 5.0, "b": -1.0 + 0.5 * codes["b"]}
+    with pytest.raises(RunError):
+        trim_search(measure, {"a": {8: 5.0}, "b": {8: 3.0}}, -1.0)
+
+
+def test_search_without_trip_after_a_known_code_fails():
+    def measure(codes):
+        return {"a": -1.0, "b": float("nan")}
+    with pytest.raises(RunError):
+        trim_search(measure, {"a": {8: 4.0}, "b": {8: 4.0}}, -1.0)
+
+
 def test_read_wrdata(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text(" 0 1 0 2\n 1e-9 3 1e-9 4\n")
@@ -123,3 +181,20 @@ def test_ramp_windows_follow_each_slope():
     assert windows[0][1] - windows[0][0] == pytest.approx(0.14 / 38.0 * 1e-3, rel=1e-9)
     assert windows[1][1] - windows[1][0] == pytest.approx(0.14 / 20.0 * 1e-3, rel=1e-9)
     assert windows[1][0] > windows[0][1]
+
+
+def test_trim_deck_stops_after_both_trips_of_the_last_ramp():
+    deck = trim_deck("* typ", "cells.spice", {"a": 8, "b": 3}, 2.5, (38.0, 20.0))
+    start = ramp_windows((38.0, 20.0))[-1][0]
+    assert f"stop when time > {start:.6e} when v(outa) < 0.6250 when v(outb) < 0.6250" in deck
+    assert f" {start:.6e} 2.570000 " in deck
+    assert deck.index("stop when") < deck.index("tran ")
+
+
+@pytest.mark.parametrize("side, own", [("a", "reqa"), ("b", "reqb")])
+def test_edge_deck_stops_on_its_own_flip(side, own):
+    deck = edge_deck("* typ", "", "cells.spice", {"a": 8, "b": 8}, side, 110e3)
+    vrect = 4 * 110e3 * 80e-12 * 125e3 / (1 + 2 * 110e3 * 80e-12 * 125e3 * (1 - 0.66))
+    assert f"stop when v(line10) > {0.7 * vrect:.4f} when v({own}) > 0.6" in deck
+    assert "method=gear chgtol=1e-16" in deck
+    assert deck.index("stop when") < deck.index("tran ")
