@@ -56,11 +56,10 @@ def trim_search(measure, known=None, guess=-1.0, codes=16):
     """Finds for each side the code whose trip offset is nearest zero.
 
     measure takes {side: code} and returns {side: offset}; the offset must be monotonic in the code,
-    in either direction. known holds offsets already measured, {side: {code: offset}}, and guess is
-    the expected change of the offset a code, which only steers the first step away from a single
-    known code. The search stops for a side once two adjacent codes straddle zero, or once an end code
-    is nearer zero than every other seen code without a sign change, because by monotonicity the code
-    nearest zero is then among those seen. Returns ({side: code}, {side: offset at that code}).
+    in either direction. known holds offsets already measured ({side: {code: offset}}) and guess the
+    expected change of offset a code, which only sets the first step. A side is done when two adjacent
+    codes straddle zero or an end code is reached without a sign change, so by monotonicity the code
+    nearest zero is among those seen. Returns ({side: code}, {side: offset at that code}).
     """
     sides = ("a", "b")
     seen = {side: dict((known or {}).get(side, {})) for side in sides}
@@ -278,14 +277,15 @@ Rrstn rstn_src rstn 10k
 Vspeed speed_src 0 {speed}
 Rspeed speed_src speed 10k
 .ic v(vrect)={vrect} v({high})={vrect + 0.05} v({low})=0
-* Gear and a 0.1 fC charge tolerance, as the whole-circuit decks, so that no latch jumps inside a step
+* Gear and a 0.1 fC charge tolerance, as the whole-circuit decks, so that no latch jumps inside a step.
+* Steps are held to 2 ns because the 40 MHz clock rejects most longer ones.
 .options rshunt=1e12 klu method=gear chgtol=1e-16
 .control
 set num_threads=1
 set xtrtol=7
 save v(line10) v(vhv) v(reqa) v(reqb)
 stop when v(line10) > {level:.4f} when v({own}) > 0.6
-tran 2n {stop} 0 5n
+tran 2n {stop} 0 2n
 wrdata edge.txt v(line10) v(vhv) v(reqa) v(reqb)
 .endc
 .end

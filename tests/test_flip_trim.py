@@ -1,3 +1,4 @@
+import re
 import sys
 
 import pytest
@@ -103,6 +104,14 @@ def test_search_with_a_good_guess_takes_two_runs():
     assert calls == [{"a": 9, "b": 9}, {"a": 10, "b": 10}]
 
 
+def test_search_closes_a_wide_bracket():
+    # a poor guess jumps from 8 to 10, past the zero just above 8
+    calls = []
+    codes, residual = trim_search(linear_offsets(-1.0, -1.0, 1.1, 1.1, calls), {"a": {8: -1.0}, "b": {8: -1.0}}, 0.5)
+    assert calls == [{"a": 10, "b": 10}, {"a": 9, "b": 9}]
+    assert codes == {"a": 9, "b": 9} and residual["a"] == pytest.approx(0.1)
+
+
 def test_search_from_a_known_code_stops_at_the_nearer_end():
     measure = linear_offsets(30.0, -30.0, 2.5, 2.5, [])
     codes, residual = trim_search(measure, {"a": {8: 30.0}, "b": {8: -30.0}}, -2.5)
@@ -197,4 +206,5 @@ def test_edge_deck_stops_on_its_own_flip(side, own):
     vrect = 4 * 110e3 * 80e-12 * 125e3 / (1 + 2 * 110e3 * 80e-12 * 125e3 * (1 - 0.66))
     assert f"stop when v(line10) > {0.7 * vrect:.4f} when v({own}) > 0.6" in deck
     assert "method=gear chgtol=1e-16" in deck
+    assert re.search(r"^tran 2n \S+ 0 2n$", deck, re.M)
     assert deck.index("stop when") < deck.index("tran ")
