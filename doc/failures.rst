@@ -456,4 +456,5 @@ No restart from a discharged Cp at slow_cold
    at slow_cold gave no request within 60 us. The timer fired at 30.3 us while VA was rising at 1.8 V,
    and the forced conduction lasted 1.5 us, through the peak of the swing, so afterwards VA peaked at
    2.41 V against VRECT at 2.40 V, too little to turn comparator A on. The same start at typ forces for
-   0.99 us, ends before the peak and restarts. It is not mended yet.
+   0.99 us, ends before the peak and restarts. The timer counts again and would fire about 30 us
+   later, 0.42 of a swing period further on, but the bench ends at 60 us. It is not mended yet.

@@ -48,8 +48,8 @@ drawn (layout/mf_cmp.py), and every bench that holds it simulates the extracted 
 
 ## Results
 
-The figures below come from `signoff run signoff/matrix_flip.toml` in clean-clone CI runs of this
-revision's circuits: flip_trim as run at commit 37c3d49, every other bench as run at commit 2abff6b. Every bench that holds mf_cmp simulates its extracted layout;
+The figures below come from `signoff run signoff/matrix_flip.toml` in the clean-clone CI run of
+commit 2c6f1f4, which has this revision's circuits and benches. Every bench that holds mf_cmp simulates its extracted layout;
 every other block is its schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). A row marked *pending* is not met and
 stands in signoff/pending with its reason. "Stops" means that ngspice stopped with a time step too
@@ -62,9 +62,9 @@ small, so the run gave no figure.
 | Flipping efficiency Vr/VRECT at DONE, 110 kHz (eta_flip, eta_flip_typ) | at least 0.62 (0.70 at typ) | 0.735 | 0.738 | 0.732 | met |
 | Effective flip efficiency, 110 kHz (printed) | | 0.612 | 0.599 | 0.620 | |
 | Comparator offset sigma, 30 samples at typ, extracted (offset_sigma) | at most 4 mV | 2.25 mV | | | met |
-| Trim reach, shorter side (trim_span) | at least 16 mV | 19.8 mV | 17.3 mV | 24.1 mV | met |
-| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 78.5 ns | no operating point | 128 ns | pending at slow_cold |
-| Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | 47 to 129 ns | | | met |
+| Trim reach, shorter side (trim_span) | at least 16 mV | 19.9 mV | 17.3 mV | 24.1 mV | met |
+| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 78.1 ns | no operating point | 128.5 ns | pending at slow_cold |
+| Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | 46 to 129 ns | | | met |
 | Reference start-up from a 10 us ramp (bias_startup) | at most 20 us | 11.4 us | 10.6 us | 11.6 us | met |
 | Sequencer from VDDD (seq_power) | | 5.12 uW | | | |
 | Overhead in all (goal overhead_uw) | at most 12 uW | 11.2 uW | | | met |
@@ -74,10 +74,12 @@ With trim code 8 on both comparators the whole circuit starts each flip 160 ns (
 moving 0.46 to 0.54 % a cycle at 110 kHz. The meter's known answer (1 uA more from VHV in the last
 cycle) reads 0.970 to 0.975 of its expected value.
 
-A whole-circuit run costs 18 to 22 min of CPU (cpu_s of the runs above), against the target of 8 min.
-Each run is a probe flip, three cycles and, at 110 kHz, a metered cycle. The clean-clone CI of commit
-2abff6b took 65 min of wall time and 415 min of CPU on 8 cores (part of it beside other runs), over
-its budgets of 30 and 120 min.
+A whole-circuit run costs 20 to 24 min of CPU (cpu_s of 1,223 to 1,417 s in the runs above), against
+the target of 8 min. Each run is a probe flip, three cycles and, at 110 kHz, a metered cycle. The
+clean-clone CI of commit 2c6f1f4 took 48 min of wall time and 296 min of CPU on 8 cores, over its
+budgets of 30 and 120 min. The eight whole-circuit runs are about 155 min of that. The block benches
+with long ramps (cmp_trim, cmp_offset, flip_trim, seq_power, idle_restart) now cost a third to a tenth
+of what they did, and the attempts on the whole-circuit runs are in doc/failures.rst.
 
 The project's own rows, from the same run:
 
