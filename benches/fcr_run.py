@@ -23,7 +23,7 @@ PROBE_PRINTED = ("probe_eta_done", "probe_eta_a", "probe_iovh_ua", "vr_start")
 PROBE_RUN = """
 .control
 set num_threads=1
-* XSPICE cuts trtol to 1 for the whole circuit, which quadruples the steps of the clock buffer
+* XSPICE cuts trtol to 1 for the whole circuit, which quadruples its steps
 set xtrtol=7
 save v(vrect) v(va) v(vb) i(vhv_meter) v(xdut.done)
 save v(xdut.xarray.p1) v(xdut.xarray.p2) v(xdut.xarray.p3) v(xdut.xarray.p4)

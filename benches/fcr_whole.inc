@@ -21,7 +21,7 @@
 .param rstn_low=1 rstn_high=2 flip_en_low=1 flip_en_high=2
 
 * Largest time step, halved by make step-check
-.param maxstep=2n
+.param maxstep=5n
 
 .csparam freq={freq}
 .csparam rload={rload}

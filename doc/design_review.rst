@@ -140,7 +140,7 @@ These were found while building and are kept here with the same weight as the re
        had 1 fF and 0.5 fF on its two nodes and snapped within picoseconds.
      - serious
      - The stops came from steps that carried a whole edge of the comparator, pass gate or latch. The
-       whole-circuit runs now use a charge tolerance of 0.1 fC and a 2 ns maximum step, and the drawn cell carries
+       whole-circuit runs now use a charge tolerance of 0.1 fC and a 5 ns maximum step, and the drawn cell carries
        its extracted wiring instead of the 5 fF estimates (second review, S7).
      - fcr_110k and fcr_80k at fast_hot (rows pout_110k, pout_80k, eta_flip, settled and flips).
 
@@ -216,9 +216,9 @@ doc/records/, and *pending* that the case stands in signoff/pending.
      - The loads are gone, the arming blank is a sized delay of about 285 ns (tens of ns in the plan, but the drawn comparator settles for about 250 ns after its turn-on), and the set gate's arming input
        sits next to VDDA, because charge shared from the set gate's stack set the latch at a turn-on
        edge once the loads were gone. Every logic net of mf_rect carries 2 fF of estimated wiring.
-       The whole-circuit runs use Gear integration, a charge tolerance of 0.1 fC and a 2 ns maximum
-       step, because with the trapezoidal rule, or with 1 fC, latches still jumped inside one step
-       as they armed.
+       The whole-circuit runs use Gear integration and a charge tolerance of 0.1 fC, because with the
+       trapezoidal rule, or with 1 fC, latches still jumped inside one step as they armed, and a 5 ns
+       maximum step.
      - CI: rect_blank at every corner, and two flips a cycle in fcr_110k and fcr_80k. Record: make
        step-check (doc/records/step_check.rst), where a 1 ns step moved the output power by 0.03 %
        at typ and 0.02 % at fast_hot and no flip by more than 2 ns.

@@ -451,6 +451,14 @@ Whole-circuit CPU time
    1,304 rejected steps against 1,003, because the sine needs about 2 ns steps (without any clock the
    first microsecond took 390 steps at 5 ns against 678 at 2 ns).
 
+The clock pin's capacitance held the step
+   The 5 fF on the sequencer's clock pin, the clock gate's input from the kit liberty, was the one
+   place where the 40 MHz sine put a charge error, and it held every step between flips near 2 ns.
+   The co-simulated RTL does not need it, so the pin now feeds the bridge alone and the decks use a
+   5 ns maximum step. At typ fcr_110k then gave 36.941 uW against 36.943 uW and cost 1,010 s of CPU
+   against 1,404 s, and fcr_80k gave 25.679 uW against 25.692 uW in 856 s against 1,241 s, with two
+   flips a cycle. The bridge now sees a clock edge up to one 5 ns step late instead of 2 ns.
+
 No restart from a discharged Cp at slow_cold
    idle_restart's rows run at typ, and a run of its first start (Cp discharged, VRECT held at 2.4 V)
    at slow_cold gave no request within 60 us. The timer fired at 30.3 us while VA was rising at 1.8 V,

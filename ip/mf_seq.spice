@@ -10,10 +10,11 @@
 .model mf_seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model mf_seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 
-* The clock pin drives only the clock gate, whose input the kit's typical liberty gives as 4.9 fF.
-* It has no kit buffer here, because a buffer switching at every 40 MHz edge made a whole-circuit run
-* 2.7 times as long. seq_power simulates the clock path at transistor level.
-CCLK CLK VSS 5f
+* The clock pin feeds the bridge directly, without a kit buffer (one switching at every 40 MHz edge
+* made a whole-circuit run 2.7 times as long) and without the clock gate's 4.9 fF, whose charge error
+* on the 40 MHz sine held every step between flips near 2 ns. The bridge then sees each clock edge at
+* the first time point past it, up to one maximum step late. seq_power simulates the clock path at
+* transistor level.
 
 * Input buffers
 XBRSTN rstn_b RSTN VDDD VSS sg13g2_buf_1

@@ -4,9 +4,9 @@ RECORD := python3 benches/record.py
 
 .PHONY: step-check speed-ends restart-starts pulses
 step-check: build
-	@echo "Maximum step halved at typ and fast_hot: four whole-circuit runs, about 25 min of CPU"
+	@echo "Maximum step halved at typ and fast_hot: four whole-circuit runs, about 70 min of CPU"
 	$(RECORD) --pairs doc/records/step_check.rst "Maximum time step halved" \
-	  fcr_110k:typ fcr_110k:typ:maxstep=1n fcr_110k:fast_hot fcr_110k:fast_hot:maxstep=1n
+	  fcr_110k:typ fcr_110k:typ:maxstep=2.5n fcr_110k:fast_hot fcr_110k:fast_hot:maxstep=2.5n
 
 speed-ends: build
 	@echo "Both speed ranges at their ends, typ: four whole-circuit runs, about 30 min of CPU"
