@@ -220,8 +220,8 @@ doc/records/, and *pending* that the case stands in signoff/pending.
        trapezoidal rule, or with 1 fC, latches still jumped inside one step as they armed, and a 5 ns
        maximum step.
      - CI: rect_blank at every corner, and two flips a cycle in fcr_110k and fcr_80k. Record: make
-       step-check (doc/records/step_check.rst), where a 1 ns step moved the output power by 0.03 %
-       at typ and 0.02 % at fast_hot and no flip by more than 2 ns.
+       step-check (doc/records/step_check.rst), where a 2.5 ns step moved the output power by 0.03 %
+       at typ and 0.86 % at fast_hot and no flip by more than 3 ns.
    * - S8
      - A whole-circuit run took 13 to 25 min of CPU, and the runs started far from each corner's
        operating point.

@@ -457,7 +457,11 @@ The clock pin's capacitance held the step
    The co-simulated RTL does not need it, so the pin now feeds the bridge alone and the decks use a
    5 ns maximum step. At typ fcr_110k then gave 36.941 uW against 36.943 uW and cost 1,010 s of CPU
    against 1,404 s, and fcr_80k gave 25.679 uW against 25.692 uW in 856 s against 1,241 s, with two
-   flips a cycle. The bridge now sees a clock edge up to one 5 ns step late instead of 2 ns.
+   flips a cycle. The bridge now sees a clock edge up to one 5 ns step late instead of 2 ns. The
+   80 kHz run at slow_cold, which had stopped at 35.25 us with a time step too small as latch A
+   armed, then ran through in CI (25.75 uW, VRECT moving 0.21 % a cycle, two flips a cycle).
+   seq_power fell from 5.12 to 4.84 uW with it, because the RTL copy beside the synthesized gates had
+   hung its 5 fF on the metered clock buffer (0.28 uW at 40 MHz).
 
 No restart from a discharged Cp at slow_cold
    idle_restart's rows run at typ, and a run of its first start (Cp discharged, VRECT held at 2.4 V)

@@ -1,7 +1,7 @@
 Maximum time step halved
 ========================
 
-Runs of revision 37c3d49 (mf_cmp extracted, the other blocks schematic), recorded on 2026-12-21 by ``python3 benches/record.py --reuse --pairs doc/records/step_check.rst 'Maximum time step halved' fcr_110k:typ fcr_110k:typ:maxstep=1n fcr_110k:fast_hot fcr_110k:fast_hot:maxstep=1n``.
+Runs of revision 1fe8495 (mf_cmp extracted, the other blocks schematic), recorded on 2026-12-21 by ``python3 benches/record.py --pairs doc/records/step_check.rst 'Maximum time step halved' fcr_110k:typ fcr_110k:typ:maxstep=2.5n fcr_110k:fast_hot fcr_110k:fast_hot:maxstep=2.5n``.
 
 .. list-table::
    :header-rows: 1
@@ -18,38 +18,38 @@ Runs of revision 37c3d49 (mf_cmp extracted, the other blocks schematic), recorde
    * - ``fcr_110k:typ``
      - 36.94
      - 2.149
-     - 0.7353
-     - 0.6123
+     - 0.7355
+     - 0.6122
      - 2
-     - 0.4553
-     - 1194
+     - 0.4657
+     - 975.7
      - 
-   * - ``fcr_110k:typ:maxstep=1n``
+   * - ``fcr_110k:typ:maxstep=2.5n``
      - 36.95
      - 2.149
      - 0.7353
-     - 0.6124
+     - 0.6122
      - 2
-     - 0.4542
-     - 1376
+     - 0.4579
+     - 1060
      - 
    * - ``fcr_110k:fast_hot``
-     - 36.31
+     - 36.63
+     - 2.14
+     - 0.7325
+     - 0.6212
+     - 2
+     - 0.6298
+     - 856.1
+     - 
+   * - ``fcr_110k:fast_hot:maxstep=2.5n``
+     - 36.32
      - 2.13
      - 0.7324
-     - 0.6205
+     - 0.6206
      - 2
-     - 0.5428
-     - 1240
-     - 
-   * - ``fcr_110k:fast_hot:maxstep=1n``
-     - 36.32
-     - 2.131
-     - 0.7324
-     - 0.6207
-     - 2
-     - 0.5391
-     - 1543
+     - 0.5434
+     - 1029
      - 
 
 Each run against its rerun with the maximum step halved:
@@ -65,10 +65,10 @@ Each run against its rerun with the maximum step halved:
    * - ``fcr_110k:typ``
      - 0.03
      - same
-     - 2.0
+     - 3.0
      - holds
    * - ``fcr_110k:fast_hot``
-     - 0.02
+     - 0.86
      - same
      - 2.0
      - holds

@@ -49,7 +49,7 @@ drawn (layout/mf_cmp.py), and every bench that holds it simulates the extracted 
 ## Results
 
 The figures below come from `signoff run signoff/matrix_flip.toml` in the clean-clone CI run of
-commit 2c6f1f4, which has this revision's circuits and benches. Every bench that holds mf_cmp simulates its extracted layout;
+commit 1fe8495, which has this revision's circuits and benches. Every bench that holds mf_cmp simulates its extracted layout;
 every other block is its schematic. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). A row marked *pending* is not met and
 stands in signoff/pending with its reason. "Stops" means that ngspice stopped with a time step too
@@ -57,37 +57,36 @@ small, so the run gave no figure.
 
 | Row of the specification | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Output power, 110 kHz, fast speed (pout_110k, pout_110k_typ) | at least 35 uW | 36.9 uW | 36.8 uW | 36.3 uW | met |
-| Output power, 80 kHz, slow speed (pout_80k) | at least 24 uW | 25.7 uW | stops at 35.3 us | 24.9 uW | pending at slow_cold |
+| Output power, 110 kHz, fast speed (pout_110k, pout_110k_typ) | at least 35 uW | 36.9 uW | 36.8 uW | 36.6 uW | met |
+| Output power, 80 kHz, slow speed (pout_80k) | at least 24 uW | 25.7 uW | 25.7 uW | 24.9 uW | met |
 | Flipping efficiency Vr/VRECT at DONE, 110 kHz (eta_flip, eta_flip_typ) | at least 0.62 (0.70 at typ) | 0.735 | 0.738 | 0.732 | met |
-| Effective flip efficiency, 110 kHz (printed) | | 0.612 | 0.599 | 0.620 | |
+| Effective flip efficiency, 110 kHz (printed) | | 0.612 | 0.599 | 0.621 | |
 | Comparator offset sigma, 30 samples at typ, extracted (offset_sigma) | at most 4 mV | 2.25 mV | | | met |
 | Trim reach, shorter side (trim_span) | at least 16 mV | 19.9 mV | 17.3 mV | 24.1 mV | met |
-| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 78.1 ns | no operating point | 128.5 ns | pending at slow_cold |
+| Flip start after trim, largest absolute error of four edges (flip_start) | at most 300 ns | 77.7 ns | no operating point | 128.1 ns | pending at slow_cold |
 | Flip start, 20 mismatch samples at typ (flip_start_mismatch) | at most 300 ns | 46 to 129 ns | | | met |
 | Reference start-up from a 10 us ramp (bias_startup) | at most 20 us | 11.4 us | 10.6 us | 11.6 us | met |
-| Sequencer from VDDD (seq_power) | | 5.12 uW | | | |
-| Overhead in all (goal overhead_uw) | at most 12 uW | 11.2 uW | | | met |
+| Sequencer from VDDD (seq_power) | | 4.84 uW | | | |
+| Overhead in all (goal overhead_uw) | at most 12 uW | 10.9 uW | | | met |
 
-With trim code 8 on both comparators the whole circuit starts each flip 160 ns (typ), 229 ns
-(slow_cold) and 108 ns (fast_hot) after the current's zero crossing, with two flips a cycle and VRECT
-moving 0.46 to 0.54 % a cycle at 110 kHz. The meter's known answer (1 uA more from VHV in the last
-cycle) reads 0.970 to 0.975 of its expected value.
+With trim code 8 on both comparators the whole circuit flips twice a cycle at every corner, with
+VRECT moving 0.47 to 0.63 % a cycle at 110 kHz and 0.21 to 0.45 % at 80 kHz. The meter's known answer
+(1 uA more from VHV in the last cycle) reads 0.967 to 0.975 of its expected value.
 
-A whole-circuit run costs 20 to 24 min of CPU (cpu_s of 1,223 to 1,417 s in the runs above), against
+A whole-circuit run costs 14 to 17 min of CPU (cpu_s of 822 to 1,011 s in the runs above), against
 the target of 8 min. Each run is a probe flip, three cycles and, at 110 kHz, a metered cycle. The
-clean-clone CI of commit 2c6f1f4 took 48 min of wall time and 296 min of CPU on 8 cores, over its
-budgets of 30 and 120 min. The eight whole-circuit runs are about 155 min of that. The block benches
-with long ramps (cmp_trim, cmp_offset, flip_trim, seq_power, idle_restart) now cost a third to a tenth
-of what they did, and the attempts on the whole-circuit runs are in doc/failures.rst.
+clean-clone CI of commit 1fe8495 took 40 min of wall time and 217 min of CPU on 8 cores, over its
+budgets of 30 and 120 min (the run before these changes took 65 and 415 min). The block benches with
+long ramps (cmp_trim, cmp_offset, flip_trim, seq_power, idle_restart) now cost a third to a tenth of
+what they did, and the attempts on the whole-circuit runs are in doc/failures.rst.
 
 The project's own rows, from the same run:
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| settled_110k, settled_80k: VRECT change a cycle | at most 1 % | 0.46 %, 0.25 % | 0.51 %, stops | 0.54 %, 0.44 % |
-| flips_110k, flips_80k | two a cycle | 2, 2 | 2, stops | 2, 2 |
-| meter_known_answer | 0.95 to 1.05 | 0.975 | 0.973 | 0.970 |
+| settled_110k, settled_80k: VRECT change a cycle | at most 1 % | 0.47 %, 0.25 % | 0.51 %, 0.21 % | 0.63 %, 0.45 % |
+| flips_110k, flips_80k | two a cycle | 2, 2 | 2, 2 | 2, 2 |
+| meter_known_answer | 0.95 to 1.05 | 0.975 | 0.973 | 0.967 |
 | restart_110k, restart_terminal (fcr_restart, typ only) | first flip within 40 us, terminals within 3.3 V | 24.8 us, 2.49 V | | |
 | eta_ideal (array_ideal), phase table with ideal switches | 0.705 to 0.711 | 0.7077 | 0.7077 | 0.7077 |
 | array_settle (array_phase), worst node error at the end of its on-time | at most 1 % | 0.42 % | 0.44 % | 0.45 % |
