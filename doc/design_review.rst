@@ -228,11 +228,12 @@ doc/records/, and *pending* that the case stands in signoff/pending.
      - serious
      - Each run measures one probe flip and starts from the operating point it gives at that
        corner, then runs three cycles. The sequencer's clock pin feeds the co-simulation bridge
-       with the clock gate's 4.9 fF as its load, without a kit buffer that switched at every edge
-       (2.7 times faster). A run still takes about 20 min of CPU, over the 8 min target, and none of
-       a digital clock, a looser charge tolerance or a longer step held (doc/failures.rst). The
-       block benches with long ramps or windows (cmp_trim, cmp_offset, flip_trim, seq_power,
-       idle_restart) now cost a third to a tenth of what they did.
+       directly, without a kit buffer that switched at every edge (2.7 times faster) and without
+       the clock gate's 4.9 fF, which held every step near 2 ns (a third faster with a 5 ns step).
+       A run still takes 14 to 17 min of CPU, over the 8 min target, and neither a digital clock
+       nor a looser charge tolerance held (doc/failures.rst). The block benches with long ramps or
+       windows (cmp_trim, cmp_offset, flip_trim, seq_power, idle_restart) now cost a third to a
+       tenth of what they did.
      - CI: cpu_s of every whole-circuit run, and the CI time printed by .ci/run.
    * - S9
      - Vr/VRECT at DONE includes the transducer's charge during the flip, so charge balance with it

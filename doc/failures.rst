@@ -248,7 +248,8 @@ Sequencer power over a whole period
    point, so the bench keeps trtol at 1. Because the clock is gated between flips, a period draws the
    idle power plus the energy of its two flips. The bench now places B 1.51 us after A, at the clock
    phase it has half a period after A, and takes the idle power over 1 us after the B flip, so the run
-   stops at 4.2 us. It gives 5.1168 uW against 5.1171 uW from the whole period, in 808 s.
+   stops at 4.2 us. It gives 5.1168 uW against 5.1171 uW from the whole period, in 808 s (signoff
+   sim at typ, the kit's transistor-level cells).
 
 Reference drifted with temperature
    The PTAT current over an rhigh resistor rose 57 % from 0 to 70 C. rppd, whose tempco is positive,
@@ -434,14 +435,16 @@ Slow ramps set the cost of the comparator benches
    1 us wait. The transient trip lies up to 1.3 mV above the DC fold, where the pass device loads VA,
    so one sample tripped before a window that began 2.5 mV above the fold, and the window now begins
    6 mV above it and a trip before the ramp gives no figure. On the 17 samples that were compared the
-   offset moved by at most 0.005 mV (sigma 2.245 mV of 30), and the trim span at typ by 0.01 mV.
+   offset moved by at most 0.005 mV (sigma 2.245 mV of 30), and the trim span at typ by 0.01 mV
+   (signoff sim runs with the extracted comparator, and the CI of commit 2c6f1f4).
 
 Whole-circuit CPU time
    Device evaluation is 85 % of a whole-circuit run, 7.9 ms a Newton iteration for its 702 PSP
    devices. The 110 kHz probe at typ takes 3,476 accepted steps for 2.65 us: about 530 a microsecond
    between flips, where the 2 ns maximum step holds, and about 2,300 a microsecond in a flip, where
    each control-line edge costs about 140 steps. A run of a probe and four cycles then costs 20 to
-   24 min of CPU against the 8 min target. Three changes were tried on that probe and none kept.
+   24 min of CPU against the 8 min target (runs of commit e036bda, extracted comparator, other
+   blocks schematic). Three changes were tried on that probe, and none held as tried.
    A digital 40 MHz clock fed straight into the RTL (an XSPICE oscillator, no analog node) saved 9 %
    of the Newton iterations at 2 ns and 19 % at 5 ns, but Icarus reported time reversals: XSPICE
    hands clock events to d_cosim before the analog step that holds them is solved, and after a
@@ -455,17 +458,20 @@ The clock pin's capacitance held the step
    The 5 fF on the sequencer's clock pin, the clock gate's input from the kit liberty, was the one
    place where the 40 MHz sine put a charge error, and it held every step between flips near 2 ns.
    The co-simulated RTL does not need it, so the pin now feeds the bridge alone and the decks use a
-   5 ns maximum step. At typ fcr_110k then gave 36.941 uW against 36.943 uW and cost 1,010 s of CPU
+   5 ns maximum step. At typ (signoff sim, extracted comparator) fcr_110k then gave 36.941 uW
+   against 36.943 uW and cost 1,010 s of CPU
    against 1,404 s, and fcr_80k gave 25.679 uW against 25.692 uW in 856 s against 1,241 s, with two
    flips a cycle. The bridge now sees a clock edge up to one 5 ns step late instead of 2 ns. The
    80 kHz run at slow_cold, which had stopped at 35.25 us with a time step too small as latch A
-   armed, then ran through in CI (25.75 uW, VRECT moving 0.21 % a cycle, two flips a cycle).
+   armed, then ran through in the CI of commit 1fe8495 (25.75 uW, VRECT moving 0.21 % a cycle, two
+   flips a cycle).
    seq_power fell from 5.12 to 4.84 uW with it, because the RTL copy beside the synthesized gates had
    hung its 5 fF on the metered clock buffer (0.28 uW at 40 MHz).
 
 No restart from a discharged Cp at slow_cold
    idle_restart's rows run at typ, and a run of its first start (Cp discharged, VRECT held at 2.4 V)
-   at slow_cold gave no request within 60 us. The timer fired at 30.3 us while VA was rising at 1.8 V,
+   at slow_cold (signoff sim of commit e036bda and of the 10 ns deck, extracted comparator) gave no
+   request within 60 us. The timer fired at 30.3 us while VA was rising at 1.8 V,
    and the forced conduction lasted 1.5 us, through the peak of the swing, so afterwards VA peaked at
    2.41 V against VRECT at 2.40 V, too little to turn comparator A on. The same start at typ forces for
    0.99 us, ends before the peak and restarts. The timer counts again and would fire about 30 us
