@@ -100,6 +100,14 @@ def route_violations(report_text, log_text):
     return markers
 
 
+def route_violations_in(work):
+    paths = (work / "reports" / STAGE / "5_route_drc.rpt", work / "logs" / STAGE / "5_2_route.log")
+    for path in paths:
+        if not path.is_file():
+            raise ReportError(f"{path} is missing")
+    return route_violations(*(path.read_text(errors="replace") for path in paths))
+
+
 def read_sta(text, corner):
     """Figures of one corner's timing run, from its 'seq_sta NAME VALUE' lines."""
     figures = {}
@@ -237,9 +245,7 @@ def main():
         by_corner = {corner: run_sta(WORK, corner) for corner in LIBERTY}
         sta_cpu = child_cpu() - cpu_before
         worst = worst_of(by_corner)
-        violations = route_violations(
-            (WORK / "reports" / STAGE / "5_route_drc.rpt").read_text(),
-            (WORK / "logs" / STAGE / "5_2_route.log").read_text())
+        violations = route_violations_in(WORK)
     except (ReportError, OSError) as error:
         print(f"seq_flow: {error}", file=sys.stderr)
         return 1
