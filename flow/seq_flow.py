@@ -28,6 +28,8 @@ LIBERTY = {
 SLACKS = ("setup_slack_ns", "hold_slack_ns")
 COUNTS = ("slew_violations", "fanout_violations", "cap_violations")
 
+FLOW_CORES = 2
+
 # A slack this large means that no path was timed at all.
 SLACK_BOUND_NS = 1000.0
 
@@ -229,12 +231,11 @@ def run_sta(work, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--flow-only", action="store_true", help="build the layout, time nothing")
-    parser.add_argument("--cores", type=int, default=2, help="threads of the flow (NUM_CORES)")
     args = parser.parse_args()
 
     try:
         if stale(WORK):
-            run_flow(WORK, args.cores)
+            run_flow(WORK, FLOW_CORES)
         else:
             print(f"seq_flow: {WORK} is newer than its sources, the flow is not rerun")
         if args.flow_only:
