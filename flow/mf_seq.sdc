@@ -26,7 +26,7 @@ set_output_delay -min 0 -clock clk [all_outputs]
 # No input is synchronous to clk. The requests come from the rectifier latches at any clock phase
 # and reach only the start flops and the gate latch of unit_gate. A request that meets the edge
 # can only delay the start by one unit. rst_n is released while both gated clocks are stopped,
-# because the latches are held clear while it is low, so it needs no recovery or removal check.
+# because no latch can set while it is low, so it needs no recovery or removal check.
 # speed and flip_en are static, and speed is sampled only by the first step edge of a flip.
 # Each input keeps a bound on its own delay from the pin instead.
 set_input_delay 0 -clock clk $data_inputs
