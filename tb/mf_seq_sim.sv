@@ -1,5 +1,4 @@
-// Sequencer testbench: the rectifier's flip latches around mf_seq, seeded random trips, and a
-// reference model of the phase sequence that checks every unit
+// Sequencer testbench with the flip latches modelled around it and a reference phase sequence
 
 `timescale 1ps / 1ps
 
@@ -320,7 +319,7 @@ module mf_seq_sim;
             #(moment - $time);
     endtask
 
-    // Flip length in units from the request's first edge to the unit after done, slow speed
+    // From the turn-off to the unit after done of a slow flip
     localparam longint FLIP_SPAN = (2 + 7 * 7 + 2) * PERIOD;
 
     // Disturbances of one trip, timed from the comparator's turn-off

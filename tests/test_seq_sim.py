@@ -67,12 +67,19 @@ def test_phase_table_fault_is_caught(tmp_path):
     assert "phase 3 unit 0" in output
 
 
-def test_step_register_without_reset_is_caught(tmp_path):
+def run_reset_test(project, out, monkeypatch):
+    """The reset test alone, on a scratch copy, through the bench's own run."""
+    monkeypatch.setattr(seq_sim, "ROOT", project)
+    top, testbench, figure = seq_sim.RUNS[1]
+    assert top == "mf_seq_reset"
+    out.mkdir()
+    return seq_sim.run(top, testbench, figure, out, seq_sim.kit_cells(), [])
+
+
+def test_step_register_without_reset_is_caught(tmp_path, monkeypatch):
     project = scratch_copy(tmp_path / "project")
     edit(project / "rtl/mf_seq.sv", "            step <= IDLE;\n", "")
-    code, figures, output = run_bench(project, tmp_path / "run")
-    assert code == 0, output
-    assert figures["unknown_outputs"] > 0 and figures["failures"] > 0, output
+    assert run_reset_test(project, tmp_path / "run", monkeypatch) > 0
 
 
 def test_broken_rtl_fails(tmp_path):
@@ -92,12 +99,11 @@ def test_missing_figure_fails(tmp_path):
     assert "unknown_outputs" not in figures, output
 
 
-def test_fatal_run_fails(tmp_path):
+def test_fatal_run_fails(tmp_path, monkeypatch):
     project = scratch_copy(tmp_path / "project")
     edit(project / "tb/mf_seq_reset.sv", "        #(1_000);\n", "        #(1_000);\n        $fatal(1, \"planted\");\n")
-    code, figures, output = run_bench(project, tmp_path / "run")
-    assert code != 0
-    assert "unknown_outputs" not in figures, output
+    with pytest.raises(seq_sim.RunError, match="vvp exited"):
+        run_reset_test(project, tmp_path / "run", monkeypatch)
 
 
 def test_time_out_fails(tmp_path, monkeypatch, capsys):
