@@ -68,6 +68,8 @@ def run(top, testbench, figure, folder, cells, plusargs):
     try:
         result = subprocess.run(["vvp", "-n", str(image)] + plusargs, cwd=folder, capture_output=True,
                                 text=True, timeout=SECONDS)
+    except FileNotFoundError as error:
+        raise RunError(f"vvp not found: {error}")
     except subprocess.TimeoutExpired:
         raise RunError(f"{top}: simulation timed out after {SECONDS} s")
     output = result.stdout + result.stderr
