@@ -281,6 +281,7 @@ module mf_seq_sim;
         PLAIN,
         GRAZING,
         SPEED_TOGGLES,
+        SPEED_BEFORE_START,
         FLIP_EN_MID_FLIP,
         FLIP_EN_BEFORE_START,
         FLIP_EN_OVER_TURN_OFF,
@@ -332,6 +333,12 @@ module mf_seq_sim;
                     wait_until(clear_of_edges(turn_off + 1, FLIP_SPAN));
                     speed = !speed;
                 end
+
+            // The sequencer is still idle here, so the flip takes the new speed.
+            SPEED_BEFORE_START: begin
+                wait_until(clear_of_edges(turn_off + 1, to_edge > 4 ? to_edge - 4 : 0));
+                speed = !speed;
+            end
 
             FLIP_EN_MID_FLIP: begin
                 wait_until(turn_off + 3 * PERIOD + random_below(30 * PERIOD));
@@ -436,7 +443,8 @@ module mf_seq_sim;
         draw = random_below(100);
         if (draw < 50) return PLAIN;
         if (draw < 58) return GRAZING;
-        if (draw < 70) return SPEED_TOGGLES;
+        if (draw < 66) return SPEED_TOGGLES;
+        if (draw < 70) return SPEED_BEFORE_START;
         if (draw < 78) return FLIP_EN_MID_FLIP;
         if (draw < 84) return FLIP_EN_BEFORE_START;
         if (draw < 88) return FLIP_EN_OVER_TURN_OFF;
