@@ -1,0 +1,1 @@
+"""Model of the flipping-capacitor rectifier's errors and noise, one module a physical effect."""
