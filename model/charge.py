@@ -182,7 +182,7 @@ class Network:
             if ohms is None:
                 volts = self.share(volts, closed, injected)
             else:
-                key = (id(ohms), closed, interval.phase, side)
+                key = (ohms, closed, interval.phase, side)
                 if key not in self._values:
                     self._values[key] = [ohms(self.paths[k].name, interval.phase, side) for k in closed]
                 phi, psi = self.propagator(closed, self._values[key], interval.seconds)

@@ -51,6 +51,45 @@ class Blocks:
     extra: dict = field(default_factory=dict)
 
 
+def blocks_to_dict(blocks):
+    data = {name: getattr(blocks, name) for name in blocks.__dataclass_fields__ if name not in ("ohms", "extra")}
+    data["ohms"] = [[switch, phase, value] for (switch, phase), value in sorted(blocks.ohms.items())]
+    return data
+
+
+def blocks_from_dict(data):
+    values = dict(data)
+    values["ohms"] = {(switch, int(phase)): float(value) for switch, phase, value in data["ohms"]}
+    return Blocks(**values)
+
+
+class BlockPair:
+    """Block figures taken at two VHV levels, interpolated linearly in VRECT (and beyond them)."""
+
+    def __init__(self, low, high):
+        if not high.charge_vrect > low.charge_vrect:
+            raise ValueError("the two block levels must be at rising VHV")
+        if set(low.ohms) != set(high.ohms):
+            raise ValueError("the two block levels do not hold the same switch phases")
+        self.low, self.high = low, high
+
+    def at(self, vrect):
+        low, high = self.low, self.high
+        weight = (vrect - low.charge_vrect) / (high.charge_vrect - low.charge_vrect)
+
+        def mix(first, second):
+            return first + weight * (second - first)
+
+        ohms = {key: max(mix(low.ohms[key], high.ohms[key]), 0.1 * min(low.ohms[key], high.ohms[key]))
+                for key in low.ohms}
+        per_volt = mix(low.flip_charge_c / low.charge_vrect, high.flip_charge_c / high.charge_vrect)
+        values = {name: mix(getattr(low, name), getattr(high, name))
+                  for name in ("trip_v", "delay_s", "request_s", "sequencer_s", "driver_s", "noise_v",
+                               "pass_ohms", "static_a")}
+        return Blocks(ohms=ohms, flip_charge_c=per_volt * vrect, charge_vrect=vrect, sigma_v=low.sigma_v,
+                      rload=low.rload, **values)
+
+
 def mirror_map(array):
     """Each switch and its mirror in a B-flip (same switch for lines that the B-flip keeps)."""
     swap = {"VA": "VB", "VB": "VA"}
@@ -106,14 +145,19 @@ class Model:
     def __init__(self, array, table, blocks=None, cp=CP, voc=VOC):
         self.array = array
         self.table = table
-        self.blocks = blocks
+        self.source = blocks
         self.cp = cp
         self.voc = voc
         self.ideal_network = Network.from_array(array, cp, parasitics=False)
         self.network = Network.from_array(array, cp, parasitics=True)
-        self.ohms = resistance_lookup(array, blocks.ohms) if blocks else None
+        self.use(blocks.at((blocks.low.charge_vrect + blocks.high.charge_vrect) / 2)
+                 if isinstance(blocks, BlockPair) else blocks)
         self.terminal_wire = sum(element.farads for element in self.network.elements
                                  if {element.a, element.b} == {"VB", GROUND})
+
+    def use(self, blocks):
+        self.blocks = blocks
+        self.ohms = resistance_lookup(self.array, blocks.ohms) if blocks else None
 
     def eta_ideal(self, speed="fast"):
         """Flip efficiency of the netlist's flying capacitors with ideal switches and no parasitics."""
@@ -138,7 +182,22 @@ class Model:
         return stop, start
 
     def operating_point(self, freq, speed=None, shift_v=0.0, jitter_s=0.0):
-        """VRECT, output power and flip figures in the periodic steady state at freq."""
+        """VRECT, output power and flip figures in the periodic steady state at freq.
+
+        With block figures at two levels, VRECT and the figures taken at it are iterated to agreement.
+        """
+        if not isinstance(self.source, BlockPair):
+            return self.solve(freq, speed, shift_v, jitter_s)
+        vrect = self.blocks.charge_vrect
+        for _ in range(20):
+            self.use(self.source.at(vrect))
+            point = self.solve(freq, speed, shift_v, jitter_s)
+            if abs(point["vrect"] - vrect) < 1e-4:
+                return point
+            vrect = point["vrect"]
+        raise ValueError(f"VRECT does not settle at {freq / 1e3:g} kHz")
+
+    def solve(self, freq, speed=None, shift_v=0.0, jitter_s=0.0):
         blocks = self.blocks
         speed = speed or speed_for(freq)
         stop, start = self.timing(freq, shift_v, jitter_s)
