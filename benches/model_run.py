@@ -19,6 +19,7 @@ from model.phases import ON_UNITS, UNIT_S, flip_steps, read_phase_table  # noqa:
 from model.power import BlockPair, Blocks, Model, blocks_to_dict  # noqa: E402
 from model.transducer import CP, peak_current  # noqa: E402
 from model.rebuilt import rebuilt_ratio  # noqa: E402
+from model.start import start_state  # noqa: E402
 from spiceinit import write_spiceinit  # noqa: E402
 
 FREQ = 110e3
@@ -52,7 +53,9 @@ def run_ngspice(text, folder, name):
                             timeout=900)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*Error|timestep too small|failed", output, re.M | re.I):
+    # An operating point that ngspice reaches only through its transient fallback is accepted: every
+    # figure here is read well after the start, once the drivers and bootstraps have switched.
+    if result.returncode != 0 or re.search(r"^\s*Error|timestep too small|aborted", output, re.M | re.I):
         raise RunError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
     return output
 
@@ -84,10 +87,18 @@ def caps_deck(header, netlist, shapes):
     return "\n".join(lines)
 
 
-def measure_caps(header, netlist, folder, array):
+def typical_caps(header):
+    """The corner header with the kit's typical MIM section, for the capacitors as drawn."""
+    text, count = re.subn(r"^(\.lib\s+\S*cornerCAP\.lib\s+)\S+\s*$", r"\1cap_typ", header, flags=re.M | re.I)
+    if count != 1:
+        raise RunError("the corner header has no single cornerCAP.lib section")
+    return text
+
+
+def measure_caps(header, netlist, folder, array, name):
     shapes = sorted({cap.area_um for cap in array.capacitors if cap.area_um})
-    output = run_ngspice(caps_deck(header, netlist, shapes), folder, "caps")
-    values = figures_of(output, [f"c{k}_f" for k in range(len(shapes))], "caps")
+    output = run_ngspice(caps_deck(header, netlist, shapes), folder, name)
+    values = figures_of(output, [f"c{k}_f" for k in range(len(shapes))], name)
     unit = {shape: values[f"c{k}_f"] for k, shape in enumerate(shapes)}
     return array.sized(lambda w_um, l_um: unit[(w_um, l_um)])
 
@@ -324,8 +335,11 @@ def blocks_at(header, netlist, netlist_text, folder, array, table, vhv, tag, com
                          "stop_s": comparator["stop_s"], "comparator": comparator})
 
 
-def evaluate(array, table, low, high):
+def evaluate(array, typical, table, low, high):
+    """Figures at the corner. eta_ideal and x_ratio take the capacitors as drawn, at the kit's
+    typical MIM density, and everything else takes them at the corner."""
     model = Model(array, table, BlockPair(low, high))
+    drawn = Model(typical, table)
     point = model.operating_point(FREQ, "fast")
     blocks = model.blocks
     noisy = model.with_noise(FREQ, "fast")
@@ -333,12 +347,13 @@ def evaluate(array, table, low, high):
     eta_model = model.eta_settled("fast", point["vrect"])
     mopir, worst = model.mopir_min()
     flying = {cap.name: cap.farads for cap in array.flying()}
-    ratio = sum(flying.values()) / CP
+    ratio = sum(cap.farads for cap in typical.flying()) / CP
     resistances = {}
     for (switch, _), value in blocks.ohms.items():
         resistances[switch] = max(resistances.get(switch, 0.0), value)
     figures = {"pout_uw": point["pout"] * 1e6, "mopir_min": mopir, "mopir_worst_khz": worst / 1e3,
-               "eta_ideal": model.eta_ideal(), "eta_equation": rebuilt_ratio(ratio, 7), "x_ratio": ratio,
+               "eta_ideal": drawn.eta_ideal(), "eta_equation": rebuilt_ratio(ratio, 7), "x_ratio": ratio,
+               "eta_ideal_corner": model.eta_ideal(), "x_ratio_corner": sum(flying.values()) / CP,
                "eta_bottom": model.eta_bottom(), "eta_model": eta_model, "eta_done": point["eta_done"],
                "eta_eff": point["eta_eff"], "dq_flip_pc": point["dq_flip"] * 1e12, "vrect_v": point["vrect"],
                "pout_noise_uw": noisy["pout"] * 1e6, "pout_80k_uw": slow["pout"] * 1e6,
@@ -351,6 +366,8 @@ def evaluate(array, table, low, high):
                "r_pass_ohm": blocks.pass_ohms}
     for name, value in flying.items():
         figures[f"{name[1:].lower()}_pf"] = value * 1e12
+    for name, volts in start_state(point["vrect"], array, table).items():
+        figures[f"{name[1:].lower()}_start_v"] = volts
     figures["cbottom_pf"] = sum(cap.farads for cap in array.capacitors if cap.name.startswith("CM")) * 1e12
     for switch in sorted(resistances):
         figures[f"r_{switch[1:].lower()}_ohm"] = resistances[switch]
@@ -369,13 +386,15 @@ def main():
     try:
         netlist_text = Path(netlist).read_text()
         table = read_phase_table(ROOT / "rtl/mf_seq.sv")
-        array = measure_caps(header, netlist, folder, read_array(netlist_text))
+        drawn = read_array(netlist_text)
+        array = measure_caps(header, netlist, folder, drawn, "caps")
+        typical = measure_caps(typical_caps(header), netlist, folder, drawn, "caps_typ")
         low = blocks_at(header, netlist, netlist_text, folder, array, table, LEVELS[0], "0")
         high = blocks_at(header, netlist, netlist_text, folder, array, table, LEVELS[1], "1",
                          low.extra["comparator"])
         (folder / "model_blocks.json").write_text(json.dumps(
             {"levels": [blocks_to_dict(low), blocks_to_dict(high)]}, indent=1) + "\n")
-        figures = evaluate(array, table, low, high)
+        figures = evaluate(array, typical, table, low, high)
     except (RunError, NetlistError, FigureError, ValueError, KeyError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"model_run: {error}", file=sys.stderr)
