@@ -166,7 +166,9 @@ def switch_deck(header, netlist, array, plan, first, vhv, speed, vdd):
         probes[k] = (key, phases)
     read_at = 20e-9 + on - 8e-9
     stop = 20e-9 + on + 130e-9
-    lines += [".options method=gear", ".control", f"tran 0.1n {stop:.4g} 0 1n"]
+    # Without the 1 TOhm shunts the operating point of the floating bootstrap nodes takes ngspice's
+    # transient fallback, which cost three quarters of the deck's time at slow_cold.
+    lines += [".options method=gear rshunt=1e12", ".control", f"tran 0.1n {stop:.4g} 0 1n"]
     for k in probes:
         lines.append(f"meas tran i{k} avg i(vdv{k}) from={read_at - 4e-9:.4g} to={read_at:.4g}")
     for line in used_lines:
@@ -345,13 +347,16 @@ def evaluate(array, typical, table, low, high):
     noisy = model.with_noise(FREQ, "fast")
     slow = model.operating_point(80e3, "slow")
     eta_model = model.eta_settled("fast", point["vrect"])
-    mopir, worst = model.mopir_min()
+    rows = model.sweep()
+    mopir, worst = min((row["mopir"], row["freq"]) for row in rows)
+    nominal = min(row["spread"][0.0]["mopir"] for row in rows)
     flying = {cap.name: cap.farads for cap in array.flying()}
     ratio = sum(cap.farads for cap in typical.flying()) / CP
     resistances = {}
     for (switch, _), value in blocks.ohms.items():
         resistances[switch] = max(resistances.get(switch, 0.0), value)
     figures = {"pout_uw": point["pout"] * 1e6, "mopir_min": mopir, "mopir_worst_khz": worst / 1e3,
+               "mopir_nominal_min": nominal,
                "eta_ideal": drawn.eta_ideal(), "eta_equation": rebuilt_ratio(ratio, 7), "x_ratio": ratio,
                "eta_ideal_corner": model.eta_ideal(), "x_ratio_corner": sum(flying.values()) / CP,
                "eta_bottom": model.eta_bottom(), "eta_model": eta_model, "eta_done": point["eta_done"],
