@@ -14,7 +14,7 @@ from model.charge import Network, steady_flip  # noqa: E402
 from model.comparator import input_slope  # noqa: E402
 from model.figures import FigureError, read_figures  # noqa: E402
 from model.flip import both_flips  # noqa: E402
-from model.netlist import BOOT, GROUND, NetlistError, read_array, subcircuits  # noqa: E402
+from model.netlist import BOOT, NetlistError, read_array, subcircuits  # noqa: E402
 from model.phases import ON_UNITS, UNIT_S, flip_steps, read_phase_table  # noqa: E402
 from model.power import BlockPair, Blocks, Model, blocks_to_dict  # noqa: E402
 from model.transducer import CP, peak_current  # noqa: E402
@@ -406,6 +406,9 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"model_run: noise_mv and jitter_ns are estimates from a .noise run at the trip, integrated over "
+          f"{NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz, because ngspice has no periodic noise analysis",
+          file=sys.stderr)
     return 0
 
 

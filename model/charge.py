@@ -1,10 +1,4 @@
-"""Charge engine: steps a capacitor arrangement through its flip, with ideal or RC switches.
-
-The state is the vector of node voltages. A closed ideal switch merges nodes, and each merged node
-keeps the charge that its plates held, so charge is conserved at every switching and shared with
-Cp. With resistive switches each stretch is solved exactly as a linear RC network, which gives the
-settling of every phase.
-"""
+"""Charge engine: a capacitor arrangement stepped through its flip, with ideal or RC switches."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -119,7 +113,8 @@ class Network:
     # ideal switches
 
     def share(self, volts, closed, injected):
-        """Node voltages after the closed paths merge their nodes, with charge conserved."""
+        """Node voltages after the closed paths merge their nodes. Each merged node keeps the charge
+        that its plates held, so charge is conserved at every switching and shared with Cp."""
         parent = {node: node for node in self.nodes + [GROUND]}
 
         def root(node):
@@ -149,7 +144,10 @@ class Network:
     # resistive switches
 
     def propagator(self, closed, ohms, seconds):
-        """(Phi, Psi) with V(end) = Phi V(start) + Psi J for a constant injected current vector J."""
+        """(Phi, Psi) with V(end) = Phi V(start) + Psi J for a constant injected current vector J.
+
+        The stretch is solved exactly as a linear RC network through the modes of C^-1 G, so one
+        stretch gives the settling of every node at once."""
         key = (closed, tuple(ohms), seconds)
         if key in self._cache:
             return self._cache[key]

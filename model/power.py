@@ -1,6 +1,8 @@
 """Charge balance, operating point, output power and MOPIR."""
+import json
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .charge import Network, steady_flip
 from .comparator import GAUSS_POINTS, jitter_rms, turn_off_time
@@ -61,6 +63,15 @@ def blocks_from_dict(data):
     values = dict(data)
     values["ohms"] = {(switch, int(phase)): float(value) for switch, phase, value in data["ohms"]}
     return Blocks(**values)
+
+
+def load_blocks(path):
+    """The block figures that the model bench leaves in its run folder (model_blocks.json)."""
+    data = json.loads(Path(path).read_text())
+    levels = [blocks_from_dict(level) for level in data["levels"]]
+    if len(levels) != 2:
+        raise ValueError(f"{path}: expected two levels of block figures, found {len(levels)}")
+    return BlockPair(*levels)
 
 
 class BlockPair:

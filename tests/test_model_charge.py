@@ -9,7 +9,7 @@ from spice import ROOT
 sys.path.insert(0, str(ROOT))
 from model.charge import Element, Interval, Network, Path, steady_flip  # noqa: E402
 from model.flip import both_flips  # noqa: E402
-from model.netlist import nominal_mim, read_array, read_array_file  # noqa: E402
+from model.netlist import nominal_mim, read_array  # noqa: E402
 from model.phases import read_phase_table  # noqa: E402
 from model.rebuilt import rebuilt_ratio  # noqa: E402
 from model.start import start_state  # noqa: E402

@@ -137,3 +137,18 @@ def test_power_curve_for_a_plot():
         assert mopir == pytest.approx(pout / full_bridge_power(freq)) and worst == pytest.approx(mopir)
     assert rows[1][1] > rows[0][1]
     assert not math.isnan(rows[0][3])
+
+
+def test_block_figures_load_from_the_bench_file(tmp_path):
+    import json
+    from model.power import load_blocks
+    low, high = blocks(charge_vrect=1.9), blocks(charge_vrect=2.6, static_a=1e-6)
+    (tmp_path / "model_blocks.json").write_text(json.dumps({"levels": [blocks_to_dict(low), blocks_to_dict(high)]}))
+    pair = load_blocks(tmp_path / "model_blocks.json")
+    assert pair.at(2.6).static_a == pytest.approx(1e-6)
+    (tmp_path / "bad.json").write_text(json.dumps({"levels": [blocks_to_dict(low)]}))
+    with pytest.raises(ValueError):
+        load_blocks(tmp_path / "bad.json")
+    (tmp_path / "garbled.json").write_text("{levels: ")
+    with pytest.raises(ValueError):
+        load_blocks(tmp_path / "garbled.json")
