@@ -196,6 +196,15 @@ def measure_switches(header, netlist, folder, array, table, vhv, speed, name):
             raise RunError(f"{name}: {switch} carries no current from its probe ({current:g} A)")
         for phase in phases:
             ohms[(switch, phase)] = PROBE_DV / current
+    static, charge, delay = line_figures(values, table, speed, used_lines, stop, name)
+    return ohms, static, charge, delay
+
+
+def line_figures(values, table, speed, used_lines, stop, name):
+    """Static current, charge per flip and slowest driver delay of the lines, from their own supplies.
+
+    A line that closes twice in a flip (L8, L9, L10) counts its charge twice.
+    """
     states = [frozenset()] + [step.lines for step in flip_steps(table, speed)]
     closures = {line: sum(1 for before, now in zip(states, states[1:]) if line in now and line not in before)
                 for line in used_lines}
@@ -204,7 +213,7 @@ def measure_switches(header, netlist, folder, array, table, vhv, speed, name):
     delay = max(values[f"d{line}"] for line in used_lines)
     if not (charge > 0 and delay > 0):
         raise RunError(f"{name}: line charge {charge:g} C and driver delay {delay:g} s must be positive")
-    return ohms, static, charge, delay
+    return static, charge, delay
 
 
 # comparator and rectifier

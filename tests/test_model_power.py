@@ -152,3 +152,20 @@ def test_block_figures_load_from_the_bench_file(tmp_path):
     (tmp_path / "garbled.json").write_text("{levels: ")
     with pytest.raises(ValueError):
         load_blocks(tmp_path / "garbled.json")
+
+
+def test_hold_and_reset_paths_take_the_larger_resistance_in_either_order():
+    from model.power import resistance_lookup
+    for first, second in ((100.0, 300.0), (300.0, 100.0)):
+        ohms = dict(blocks().ohms)
+        ohms[("XS0", 4)] = first
+        ohms[("XS1", 1)] = second
+        lookup = resistance_lookup(ARRAY, ohms)
+        assert lookup("hold_a", 0, "a") == 300.0 and lookup("hold_b", 0, "b") == 300.0
+        ohms[("XS2", 1)], ohms[("XS2", 3)] = first, second
+        lookup = resistance_lookup(ARRAY, ohms)
+        assert lookup("XS2.reset", 0, "a") == 300.0
+        # in a B-flip XS2 stands in for its mirror XS3
+        assert lookup("XS2", 5, "b") == ohms[("XS3", 5)]
+    with pytest.raises(ValueError):
+        resistance_lookup(ARRAY, {**blocks().ohms, ("XS2", 1): -5.0})

@@ -106,3 +106,33 @@ def test_bench_fails_when_a_simulation_fails(tmp_path):
     result = run_bench(tmp_path, (ROOT / "ip/mf_array.spice").read_text())
     assert result.returncode != 0 and "ngspice failed on caps" in result.stderr
     assert "pout_uw" not in result.stdout
+
+
+def line_values(delays, charges):
+    values = {}
+    for line in range(11):
+        values[f"d{line}"] = delays.get(line, 2e-9)
+        values[f"q{line}"] = -charges.get(line, 0.0)
+        values[f"s{line}"] = 0.0
+    return values
+
+
+def test_line_charge_counts_double_closures_and_delay_takes_the_slowest():
+    lines = list(range(11))
+    static, charge, delay = model_run.line_figures(line_values({3: 5e-9, 7: 3e-9}, {0: 1e-12, 8: 1e-12}),
+                                                   TABLE, "fast", lines, 250e-9, "deck")
+    # L8 closes in phases 2 and 6, L0 once
+    assert charge == pytest.approx(3e-12)
+    assert delay == pytest.approx(5e-9)
+    _, _, delay = model_run.line_figures(line_values({3: 3e-9, 7: 5e-9}, {0: 1e-12}), TABLE, "fast", lines,
+                                         250e-9, "deck")
+    assert delay == pytest.approx(5e-9)
+    # the static current over the window is not line charge
+    values = line_values({}, {0: 1e-12})
+    values["s0"] = -1e-9
+    values["q0"] -= 1e-9 * 250e-9
+    _, charge, _ = model_run.line_figures(values, TABLE, "fast", lines, 250e-9, "deck")
+    assert charge == pytest.approx(1e-12)
+    assert model_run.line_figures(values, TABLE, "fast", lines, 250e-9, "deck")[0] == pytest.approx(1e-9)
+    with pytest.raises(model_run.RunError):
+        model_run.line_figures(line_values({}, {}), TABLE, "fast", lines, 250e-9, "deck")
