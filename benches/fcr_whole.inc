@@ -7,9 +7,11 @@
 .param lead=1u
 .param phase={180 - 360*freq*lead}
 
-* Operating point by charge balance, VRECT/R + iovh = 2 f Cp (2 Voc - (1 - eta_a) VRECT), with the
-* effective flip efficiency eta_a and the current iovh that VHV draws. The first guess is replaced
-* by the figures of one probe flip at this corner before the measured run starts.
+* Operating point by the model's charge balance, VRECT/R + iovh = 2 f Cp (2 Voc - (1 - eta_a) VRECT),
+* with the effective flip efficiency eta_a and the current iovh that VHV draws. The first guess is
+* replaced by the figures of one probe flip at this corner before the measured run starts. We take
+* eta_a from the probe rather than from the model's own, because the model's is a few per cent high
+* and would start VRECT high enough to raise the averaged output power.
 .param eta_a=0.63 iovh=2.5u
 .param vr0={(4*freq*cp*voc - iovh)/(1/rload + 2*freq*cp*(1-eta_a))}
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots from the runs that `make plots` leaves in build/."""
 import argparse
-import json
 import os
 import re
 import sys
@@ -138,19 +137,33 @@ def power_points(path):
 
 # model curves
 
-def plot_model(parameters_file, points, out):
-    from model import operating
+def model_curves(blocks_file):
+    """Output power and MOPIR of the model against frequency, over each speed's range, at nominal offset."""
+    from model.netlist import nominal_mim, read_array_file
+    from model.phases import read_phase_table
+    from model.power import Model, load_blocks
 
-    parameters = json.loads(Path(parameters_file).read_text())
-    sweep = operating.sweep_frequency(parameters)
+    array = read_array_file(ROOT / "ip/mf_array.spice").sized(nominal_mim)
+    model = Model(array, read_phase_table(ROOT / "rtl/mf_seq.sv"), load_blocks(blocks_file))
+    curves = {}
+    for speed, first, last in (("fast", 110, 130), ("slow", 80, 110)):
+        rows = []
+        for freq_khz in range(first, last + 1, 5):
+            point = model.with_noise(freq_khz * 1e3, speed)
+            rows.append((freq_khz, point["pout"] * 1e6, point["mopir"]))
+        curves[speed] = rows
+    return curves
+
+
+def plot_model(blocks_file, points, out):
+    curves = model_curves(blocks_file)
     figure, axes = pyplot().subplots(figsize=SIZE)
-    for speed, label in ((1, "fast speed"), (0, "slow speed")):
-        rows = [row for row in sweep if row["speed"] == speed]
-        axes.plot([row["freq_khz"] for row in rows], [row["pout_uw"] for row in rows], label=f"model, {label}")
-    for speed, marker, label in ((1, "o", "transistors, fast speed"), (0, "s", "transistors, slow speed")):
-        chosen = [(freq, pout) for freq, given, pout, _ in points if given == speed]
-        axes.plot([freq for freq, _ in chosen], [pout for _, pout in chosen], "k" + marker, mfc="none",
-                  ls="none", label=label)
+    for speed, code in (("fast", 1), ("slow", 0)):
+        rows = curves[speed]
+        axes.plot([row[0] for row in rows], [row[1] for row in rows], label=f"model, {speed} speed")
+        chosen = [(freq, pout) for freq, given, pout, _ in points if given == code]
+        axes.plot([freq for freq, _ in chosen], [pout for _, pout in chosen], "ko" if code else "ks",
+                  mfc="none", ls="none", label=f"transistors, {speed} speed")
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("output power (uW)")
     axes.set_title("Output power into 680 pF // 125 kOhm, typical corner")
@@ -159,13 +172,13 @@ def plot_model(parameters_file, points, out):
     save(figure, out / "pout_frequency.png")
 
     figure, axes = pyplot().subplots(figsize=SIZE)
-    for speed, label in ((1, "fast speed"), (0, "slow speed")):
-        rows = [row for row in sweep if row["speed"] == speed]
-        axes.plot([row["freq_khz"] for row in rows], [row["mopir"] for row in rows], label=label)
+    for speed in ("fast", "slow"):
+        rows = curves[speed]
+        axes.plot([row[0] for row in rows], [row[2] for row in rows], label=f"{speed} speed")
     axes.axhline(4, color="grey", lw=0.8, ls="--")
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("MOPIR")
-    axes.set_title("Output power over the ideal full bridge, model, typical")
+    axes.set_title("MOPIR of the model, typical corner")
     axes.grid(alpha=0.3)
     axes.legend(loc="best", fontsize=8)
     save(figure, out / "mopir_frequency.png")
@@ -191,7 +204,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--flip-raw", help="raw file of a whole-circuit run at 110 kHz")
     parser.add_argument("--trim-log", help="log of the trim_transfer bench")
-    parser.add_argument("--model", help="parameters that the model bench wrote")
+    parser.add_argument("--model", help="block figures that the model bench wrote (model_blocks.json)")
     parser.add_argument("--record", default=str(ROOT / "doc/records/speed_ends.rst"),
                         help="record page whose whole-circuit runs at typ are drawn on the model's curve")
     parser.add_argument("--gds", help="layout to draw")

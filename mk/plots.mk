@@ -9,5 +9,5 @@ plots: whole layout
 	signoff sim signoff/matrix_flip.toml model --corner typ --out $(PLOTS)/model -j 1
 	$(PYTHON) doc/plots.py --flip-raw build/whole/spec/fcr_110k/typ/soa.raw \
 	  --trim-log $(PLOTS)/trim/spec/trim_transfer/typ/run.log \
-	  --model $(PLOTS)/model/spec/model/typ/parameters.json
+	  --model $(PLOTS)/model/spec/model/typ/model_blocks.json
 	$(PYTHON_EXE) doc/plots.py --gds build/gds/mf_cmp.gds

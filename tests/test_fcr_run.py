@@ -6,6 +6,7 @@ import pytest
 from spice import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 from fcr_run import RunError, bench_text, figures, parse_start, rising_edges  # noqa: E402
 
 START = "start eta_a=0.601904 iovh=2.33197E-06 cap1=0.523904 cap2=0.530067 cap3=0.520562 cap4=0.529896"
@@ -62,3 +63,14 @@ def test_rising_edges_of_empty_or_garbled_file_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(RunError):
         rising_edges(path)
+
+
+def test_deck_start_is_the_model_charge_balance():
+    from model.power import balance_vrect
+
+    text = (ROOT / "benches/fcr_whole.inc").read_text()
+    expression = next(line for line in text.splitlines() if line.startswith(".param vr0=")).split("=", 1)[1]
+    for freq, eta, iovh in ((110e3, 0.61, 2.6e-6), (80e3, 0.55, 2.0e-6), (130e3, 0.7, 0.0)):
+        names = {"freq": freq, "cp": 80e-12, "voc": 1.0, "rload": 125e3, "eta_a": eta, "iovh": iovh}
+        deck = eval(expression.strip("{}"), {}, names)
+        assert deck == pytest.approx(balance_vrect(freq, eta, overhead_a=iovh), rel=1e-9)
