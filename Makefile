@@ -32,8 +32,16 @@ sizing:
 pytest: $(PYTHON) build
 	cd tests && ../$(PYTHON) -m pytest -q
 
+# The configurations run side by side, each with its output kept together, and every one runs even
+# when another fails.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory --output-sync=target -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
