@@ -20,7 +20,7 @@ build: $(BUILD_TARGETS)
 
 # The run's own exit reports missed rows; make fails only when the run gave no figures.
 whole: build
-	@echo "Whole circuit at 110 kHz, typical corner: a probe flip, three cycles and a meter cycle (about 25 min of CPU)"
+	@echo "Whole circuit at 110 kHz, typical corner: a probe flip, three cycles and a meter cycle (about 20 min of CPU)"
 	@signoff sim signoff/matrix_flip.toml fcr_110k --corner typ --out build/whole -j 1 || true
 	@grep -qs "^pout_uw = " build/whole/spec/fcr_110k/typ/command.log || \
 	  { echo "make: the whole-circuit run gave no figures, see build/whole/spec/fcr_110k/typ"; exit 1; }

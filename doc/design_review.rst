@@ -22,9 +22,12 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - The latch is armed while its own pass device conducts and sets on the comparator's turn-off
        edge. DONE is a one-unit pulse, the gate is enabled by a request or busy, and busy falls with
        DONE. Every flop resets asynchronously.
-     - Built: the sequencer's own Icarus testbench (phase table, one sequence a request, reset with no
-       unknown output), and fcr_110k and fcr_80k, which count two flips a cycle (rows flips_110k and
-       flips_80k). Pending: seq_sim with the latch modelled and requests at random clock phases.
+     - CI: seq_sim, the self-checking Icarus testbench with both rectifier latches modelled around
+       the sequencer, DONE fed back, about 340 flips from seeded requests at random clock phases and
+       within 5 ps of an edge, FLIP_EN, RSTN and SPEED changed mid-flip and before the first gated
+       edge, checked unit by unit against a phase table of its own (row seq_bench), and its reset
+       test from unknown flops (row seq_reset); fcr_110k and fcr_80k, which count two flips a cycle
+       (rows flips_110k and flips_80k).
    * - R2
      - FLIP_EN falling or RSTN pulsing mid-flip left a latch set that held both pass devices off, and
        VRECT decayed below what the VHV circuits need.
@@ -240,7 +243,9 @@ doc/records/, and *pending* that the case stands in signoff/pending.
        predicts too much power.
      - moderate
      - The benches print the charge and the effective efficiency.
-     - CI: dq_flip_pc and eta_eff of fcr_110k and fcr_80k. Tests: tests/test_fcr_measure.py.
+     - CI: dq_flip_pc and eta_eff of fcr_110k and fcr_80k, and the model's agreement (goal
+       model_error_pct), whose charge balance takes out the flip charge in the same way. Tests:
+       tests/test_fcr_measure.py, tests/test_model_power.py.
    * - S10
      - The whole circuit at 130 kHz stopped with a time step too small.
      - serious

@@ -263,6 +263,13 @@ Cascodes below their rated length
    The output cascodes were first drawn at 0.45 um, and the rated-length test flagged them because their
    drains see VHV. They are 0.6 um.
 
+Timing session stopped in the fanout count
+   The sequencer's timing script stopped with signal 11 in OpenROAD's fanout-violation count after
+   the routed design was loaded. The same count runs once report_check_types has run in the session,
+   so the script calls it first, with a comment saying why. The kit's Liberty (0.1.4) is newer than
+   the platform's copy in the flow and names its footprints differently, so the flow takes the kit's
+   files for synthesis too.
+
 Comparator layout
 -----------------
 
@@ -304,6 +311,32 @@ Operating point lost with the edge held
    crossing, and at typ the 80 kHz edges and 9 of 20 samples started no flip, so the terminal is held
    again. From 20, 40, 80 or 100 mV above VRECT the same operating point converges, so the failure is
    one start's convergence and not the circuit. It is open.
+
+Model
+-----
+
+Drawn capacitors judged at the corner's MIM density
+   The model bench first read the flying capacitors at the corner, where the MIM density moves them
+   together. At fast_hot they came out 10 % low (x = 16.2), the rebuilt-voltage equation itself gives
+   0.704 there, and model_eta_ideal failed on a correct drawing. The row is about the drawing, so the
+   bench now sizes the netlist's capacitors a second time with the kit's typical MIM section for
+   eta_ideal and x_ratio, and uses the corner's values for everything else (eta_ideal_corner is
+   printed beside it). A capacitor drawn at half size still leaves the row at every corner (0.6975).
+
+Switch decks slow at slow_cold
+   The decks that probe each switch's on-resistance at its node voltage took 87 s of CPU at slow_cold
+   against about 50 s elsewhere, because their operating point climbed through gmin stepping with the
+   flying-capacitor plates floating. They now carry rshunt = 1e12, as the whole-circuit decks do, and
+   the bench takes 63 s there.
+
+Model above the transistors
+   At typ the model gives 39.8 uW at 110 kHz against 36.9 uW from the whole circuit (7.8 %, inside the
+   10 % of the goal) and 28.6 against 25.7 uW at 80 kHz (11 %), in the CI run of revision 932f95b.
+   Its effective flip efficiency is 0.620 against 0.612 and its VHV current 2.37 against 2.61 uA
+   (probe flip), and it leaves out the switches' junction capacitance. Charge balance with the probe's
+   own figures still starts VRECT 1.6 % above where the three cycles settle. It is not mended, so
+   the whole-circuit runs take their start from the model's charge balance with the probe's measured
+   efficiency, and not from the model's own efficiency, which would start them higher.
 
 Whole circuit
 -------------
@@ -453,6 +486,19 @@ Whole-circuit CPU time
    with Newton stuck on one time point. A 5 ns maximum step with the sine clock cost 8 % more, with
    1,304 rejected steps against 1,003, because the sine needs about 2 ns steps (without any clock the
    first microsecond took 390 steps at 5 ns against 678 at 2 ns).
+
+Looser step control on the probe
+   In the clean-clone CI of revision 932f95b the whole CI took 285 min of CPU and 48 min of wall
+   time, and the six pout runs 16 to 20 min each (cpu_s 953 to 1,225 s, against 822 to 1,011 s in
+   the CI of commit 1fe8495 on a machine that was less loaded). The 110 kHz probe at typ (2.65 us)
+   was run with ngspice's accounting: 2,707 accepted and 837 rejected time points, 12,472 Newton
+   iterations and 122 s, of which 102 s is device evaluation. Four settings were tried on that probe
+   alone. Ten more iterations a step (itl4 = 40) changed nothing, so the rejected points are
+   truncation-error rejections and not Newton failures. A charge tolerance of 0.3 fC in place of
+   0.1 fC saved 11 % of the iterations and 8 % of the time with the same start values to four
+   digits, too little to give up the margin that the latches need. A truncation-error factor of 12
+   in place of 7 and a relative tolerance of 2e-3 in place of 1e-3 both stopped with a time step too
+   small at 0.46 us, as latch A armed. None is kept.
 
 The clock pin's capacitance held the step
    The 5 fF on the sequencer's clock pin, the clock gate's input from the kit liberty, was the one
