@@ -499,6 +499,10 @@ Looser step control on the probe
    digits, too little to give up the margin that the latches need. A truncation-error factor of 12
    in place of 7 and a relative tolerance of 2e-3 in place of 1e-3 both stopped with a time step too
    small at 0.46 us, as latch A armed. None is kept.
+   seq_power was run at typ without the RTL copy that sits beside the synthesized gates, because its
+   co-simulation makes XSPICE cut the truncation-error factor to 1 for the whole deck. The run took
+   about half the time, but the sequencer's power moved from 4.84 to 5.16 uW, so the figure depends
+   on the step control there and the deck is kept as it is.
 
 The clock pin's capacitance held the step
    The 5 fF on the sequencer's clock pin, the clock gate's input from the kit liberty, was the one

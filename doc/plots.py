@@ -164,11 +164,7 @@ def plot_model(blocks_file, points, out):
         chosen = [(freq, pout) for freq, given, pout, _ in points if given == code]
         axes.plot([freq for freq, _ in chosen], [pout for _, pout in chosen], "ko" if code else "ks",
                   mfc="none", ls="none", label=f"transistors, {speed} speed")
-    axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("output power (uW)")
-    axes.set_title("Output power into 680 pF // 125 kOhm, typical corner")
-    axes.grid(alpha=0.3)
-    axes.legend(loc="best", fontsize=8)
+    finish_frequency(axes, "output power (uW)", "Output power into 680 pF // 125 kOhm, typical corner")
     save(figure, out / "pout_frequency.png")
 
     figure, axes = pyplot().subplots(figsize=SIZE)
@@ -176,12 +172,16 @@ def plot_model(blocks_file, points, out):
         rows = curves[speed]
         axes.plot([row[0] for row in rows], [row[2] for row in rows], label=f"{speed} speed")
     axes.axhline(4, color="grey", lw=0.8, ls="--")
+    finish_frequency(axes, "MOPIR", "MOPIR of the model, typical corner")
+    save(figure, out / "mopir_frequency.png")
+
+
+def finish_frequency(axes, ylabel, title):
     axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("MOPIR")
-    axes.set_title("MOPIR of the model, typical corner")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend(loc="best", fontsize=8)
-    save(figure, out / "mopir_frequency.png")
 
 
 # layout
