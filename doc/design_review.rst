@@ -91,8 +91,10 @@ covers it. *Built* means the test exists and runs in CI (its figures are in the 
      - Each run flips once from the charge-balance guess, measures that corner's effective flip
        efficiency, VHV current and capacitor voltages, and then runs three cycles from the operating
        point they give (second review, S8 and S13).
-     - Built: cpu_s printed by fcr_110k, fcr_80k and fcr_110k_meter, and the rows settled_110k and
-       settled_80k, which hold VRECT to less than 1 % a cycle over the averaging window.
+     - Built: cpu_s printed by every whole-circuit run (fcr_110k, fcr_80k, fcr_restart, fcr_open),
+       and the rows settled_110k and settled_80k, which hold VRECT to less than 1 % a cycle over the
+       averaging window. The start is the model's charge balance with the probe's figures
+       (tests/test_fcr_run.py holds the deck's closed form to the model's).
 
 Later findings
 --------------
