@@ -504,6 +504,15 @@ Looser step control on the probe
    about half the time, but the sequencer's power moved from 4.84 to 5.16 uW, so the figure depends
    on the step control there and the deck is kept as it is.
 
+Where CI's CPU time goes
+   The clean-clone CI of revision 672acd4 took 47.6 min of wall time and 270 min of CPU. By bench,
+   from the runs' own cpu_s where they print it and from their run folders' file times otherwise:
+   the six pout runs 105 min (936 to 1,176 s each), flip_trim 63 min (23 runs of about 170 s, two
+   thirds of it in its six edge runs), cmp_offset 25 min (30 samples), seq_power 17 min, array_phase
+   15 min, fcr_restart and fcr_open 16 min, cmp_trim with its fault 12 min, the model with its fault
+   5 min, and about 15 min for the build, the tests and the other block benches. On a machine with
+   two cores that is more than two hours.
+
 The clock pin's capacitance held the step
    The 5 fF on the sequencer's clock pin, the clock gate's input from the kit liberty, was the one
    place where the 40 MHz sine put a charge error, and it held every step between flips near 2 ns.
