@@ -83,7 +83,7 @@ passives). Trim code 8 (zero trim) is used on both comparators unless a row says
    * - Flip start after trim, worst of four edges
      - at most 300 ns
      - 77.7 ns
-     - no figure
+     - not met
      - 128.1 ns
      - extracted, flip_trim
    * - Flip start after trim, 20 mismatch samples at typ
@@ -154,8 +154,10 @@ passives). Trim code 8 (zero trim) is used on both comparators unless a row says
      - layout, seq_flow
 
 Three characteristics are not met, and signoff/pending lists them with their reasons: the flip start
-at slow_cold, whose trim edge run loses its operating point and gives no figure, and the trip and
-hysteresis of the over-voltage detector, which is still the first cut's diode stack. MOPIR is a
+on the slow process, and the trip and hysteresis of the over-voltage detector, which is still the
+first cut's diode stack. At the code picked at typ the whole circuit starts some 110 kHz flips more
+than 300 ns after their crossings at slow_cold and at ss, 70 C with 1.08 V, and no code has been
+picked for a slow part because the trim edge run loses its operating point there. MOPIR is a
 stretch row. It reaches 4 at nominal offset but not with an untrimmed offset three times the 4 mV
 sigma limit, where the worst point is 105 kHz at SPEED = 0 with the flip about 450 ns late. The
 model's output power is 8 % above the transistors at 110 kHz and 11 % above at 80 kHz.
@@ -318,8 +320,9 @@ What is left after trim is half a code of offset (about 1.3 mV, or 35 ns at 110 
 80 kHz) and the drift of a 27 C trim to 0 C and 70 C, which the flip_start row holds over the
 corners. In the CI run of revision 932f95b the procedure picked code 9 for both comparators at
 typ (77.7 ns at 110 kHz and 3.4 ns at 80 kHz after trim) and code 8 at fast_hot (128.1 ns), and the
-20 mismatch samples gave 46 to 128 ns. At slow_cold the trim edge run loses its operating point and
-gives no figure, which signoff/pending lists.
+20 mismatch samples gave 46 to 128 ns. The flip start is not met on the slow process. The trim edge
+run loses its operating point there, so no code has been picked, and the code picked at typ starts
+some flips more than 300 ns late.
 
 Modes
 -----

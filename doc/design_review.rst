@@ -148,6 +148,12 @@ These were found while building and are kept here with the same weight as the re
        whole-circuit runs now use a charge tolerance of 0.1 fC and a 5 ns maximum step, and the drawn cell carries
        its extracted wiring instead of the 5 fF estimates (second review, S7).
      - fcr_110k and fcr_80k at fast_hot (rows pout_110k, pout_80k, eta_flip, settled and flips).
+   * - D5
+     - At the code picked at typ the whole circuit starts some 110 kHz flips more than 300 ns after
+       their crossings at slow_cold and at ss, 70 C, 1.08 V.
+     - serious
+     - None yet.
+     - Pending: flip_start.
 
 Second review
 -------------

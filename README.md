@@ -26,7 +26,7 @@ comparators unless a row says otherwise.
 | Effective flip efficiency, 110 kHz | | 0.612 | 0.599 | 0.621 | extracted, fcr_110k |
 | Comparator input offset sigma before trim | at most 4 mV | 2.25 mV | | | extracted, 30 mismatch samples, cmp_offset |
 | Trim reach, shorter side of code 8 | at least 16 mV | 19.9 mV | 17.3 mV | 24.1 mV | extracted, cmp_trim |
-| Flip start after trim, worst of four edges | at most 300 ns | 77.7 ns | no figure | 128.1 ns | extracted, flip_trim |
+| Flip start after trim, worst of four edges | at most 300 ns | 77.7 ns | not met | 128.1 ns | extracted, flip_trim |
 | Flip start after trim, 20 mismatch samples at typ | at most 300 ns | 46 to 128 ns | | | extracted, flip_trim |
 | Overhead from VDDA and VHV, 110 kHz | | 6.07 uW | 5.20 uW | 7.61 uW | extracted, fcr_110k |
 | Sequencer and its clock input from VDDD, two flips a 110 kHz period | | 4.84 uW | | | schematic, synthesized netlist on the kit's cells, seq_power |
@@ -40,8 +40,11 @@ comparators unless a row says otherwise.
 | Sequencer setup and hold slack, routed, slow and fast Liberty, 5 % derate | at least 0 ns | 4.03 ns, 0.134 ns | | | layout, seq_flow |
 
 Three characteristics are not met, and signoff/pending lists them with their reasons: the flip
-start at slow_cold, whose trim edge run loses its operating point, and the trip and hysteresis of
-the over-voltage detector, which is still the first cut's diode stack. MOPIR is a stretch row.
+start on the slow process, and the trip and hysteresis of the over-voltage detector, which is still
+the first cut's diode stack. At the code picked at typ the whole circuit starts some 110 kHz flips
+more than 300 ns after their crossings at slow_cold and at ss, 70 C with 1.08 V, and no code has
+been picked for a slow part because the trim edge run loses its operating point there. MOPIR is a
+stretch row.
 
 ```
             VA ──┬───────────────┬────────────────┐
