@@ -317,8 +317,8 @@ The trim is found once per part, at 27 C and 1.2 V, and serves both speeds. The 
    figure.
 
 What is left after trim is half a code of offset (about 1.3 mV, or 35 ns at 110 kHz and 65 ns at
-80 kHz) and the drift of a 27 C trim to 0 C and 70 C, which the flip_start row holds over the
-corners. In the CI run of revision 932f95b the procedure picked code 9 for both comparators at
+80 kHz) and the drift of a 27 C trim to 0 C and 70 C, which the flip_start row limits at
+every corner. In the CI run of revision 932f95b the procedure picked code 9 for both comparators at
 typ (77.7 ns at 110 kHz and 3.4 ns at 80 kHz after trim) and code 8 at fast_hot (128.1 ns), and the
 20 mismatch samples gave 46 to 128 ns. The flip start is not met on the slow process. The trim edge
 run loses its operating point there, so no code has been picked, and the code picked at typ starts
